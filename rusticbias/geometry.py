@@ -1,0 +1,134 @@
+from dataclasses import dataclass, field
+
+import gdstk
+
+from .tech import Technology, snap
+
+
+@dataclass(frozen=True)
+class Rect:
+    layer: str
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+    net: str | None = None
+
+    @property
+    def width(self) -> float:
+        return self.x1 - self.x0
+
+    @property
+    def height(self) -> float:
+        return self.y1 - self.y0
+
+    def moved(self, dx: float, dy: float) -> "Rect":
+        return Rect(self.layer, snap(self.x0 + dx), snap(self.y0 + dy),
+                    snap(self.x1 + dx), snap(self.y1 + dy), self.net)
+
+
+@dataclass(frozen=True)
+class Pin:
+    net: str
+    layer: str
+    rect: Rect
+
+    def moved(self, dx: float, dy: float) -> "Pin":
+        return Pin(self.net, self.layer, self.rect.moved(dx, dy))
+
+
+@dataclass
+class Layout:
+    tech: Technology
+    shapes: list[Rect] = field(default_factory=list)
+    pins: list[Pin] = field(default_factory=list)
+
+    def rect(self, layer: str, x0: float, y0: float, x1: float, y1: float,
+             net: str | None = None) -> Rect:
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 <= x0 or y1 <= y0:
+            raise ValueError(f"empty {layer} rectangle ({x0}, {y0}) ({x1}, {y1})")
+        shape = Rect(layer, x0, y0, x1, y1, net)
+        self.shapes.append(shape)
+        return shape
+
+    def pin(self, net: str, layer: str, x0: float, y0: float, x1: float, y1: float) -> Pin:
+        shape = self.rect(layer, x0, y0, x1, y1, net)
+        pin = Pin(net, layer, shape)
+        self.pins.append(pin)
+        return pin
+
+    def place(self, other: "Layout", dx: float, dy: float, pins: bool = False) -> None:
+        self.shapes.extend(shape.moved(dx, dy) for shape in other.shapes)
+        if pins:
+            self.pins.extend(pin.moved(dx, dy) for pin in other.pins)
+
+    def bbox(self, layers: set[str] | None = None) -> tuple[float, float, float, float]:
+        chosen = [s for s in self.shapes if layers is None or s.layer in layers]
+        if not chosen:
+            raise ValueError("layout holds no shapes")
+        return (min(s.x0 for s in chosen), min(s.y0 for s in chosen),
+                max(s.x1 for s in chosen), max(s.y1 for s in chosen))
+
+    def normalised(self) -> "Layout":
+        """Moves the layout so that its bounding box starts at the origin."""
+        x0, y0, _, _ = self.bbox()
+        moved = Layout(self.tech)
+        moved.place(self, -x0, -y0, pins=True)
+        return moved
+
+    def layers(self) -> set[str]:
+        return {shape.layer for shape in self.shapes}
+
+    def to_gdstk(self, name: str) -> gdstk.Cell:
+        cell = gdstk.Cell(name)
+        for shape in self.shapes:
+            number, datatype = self.tech.layer(shape.layer)
+            cell.add(gdstk.rectangle((shape.x0, shape.y0), (shape.x1, shape.y1),
+                                     layer=number, datatype=datatype))
+        for pin in self.pins:
+            number, _ = self.tech.layer(pin.layer)
+            _, label_type = self.tech.layer(pin.layer + ".label")
+            _, pin_type = self.tech.layer(pin.layer + ".pin")
+            r = pin.rect
+            cell.add(gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1), layer=number, datatype=pin_type))
+            cell.add(gdstk.Label(pin.net, ((r.x0 + r.x1) / 2, (r.y0 + r.y1) / 2),
+                                 layer=number, texttype=label_type))
+        x0, y0, x1, y1 = self.bbox()
+        number, datatype = self.tech.layer("boundary")
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+        return cell
+
+
+def contact_count(span: float, size: float, space: float) -> int:
+    """Cuts of one size that fit in a span at the given spacing."""
+    return max(0, int((span + space + 1e-9) // (size + space)))
+
+
+def cut_row(layout: Layout, layer: str, x0: float, x1: float, yc: float, size: float,
+            space: float, net: str | None = None) -> int:
+    """Centres a row of square cuts between x0 and x1 at height yc."""
+    count = contact_count(x1 - x0, size, space)
+    if count == 0:
+        raise ValueError(f"no {layer} cut fits in {x1 - x0:.3f} um")
+    pitch = size + space
+    start = snap((x0 + x1) / 2 - (count * pitch - space) / 2)
+    for index in range(count):
+        left = start + index * pitch
+        layout.rect(layer, left, yc - size / 2, left + size, yc + size / 2, net)
+    return count
+
+
+def cut_column(layout: Layout, layer: str, xc: float, y0: float, y1: float, size: float,
+               space: float, net: str | None = None) -> int:
+    """Centres a column of square cuts between y0 and y1 at x position xc."""
+    count = contact_count(y1 - y0, size, space)
+    if count == 0:
+        raise ValueError(f"no {layer} cut fits in {y1 - y0:.3f} um")
+    pitch = size + space
+    start = snap((y0 + y1) / 2 - (count * pitch - space) / 2)
+    for index in range(count):
+        bottom = start + index * pitch
+        layout.rect(layer, xc - size / 2, bottom, xc + size / 2, bottom + size, net)
+    return count

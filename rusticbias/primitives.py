@@ -1,0 +1,198 @@
+from dataclasses import dataclass
+
+from .cell import Cell, CellError, check_count, check_length, check_net
+from .geometry import Layout, cut_column, cut_row
+from .tech import Technology, snap
+
+# MOS ROW PITCHES (um)
+TRACK_HEIGHT = 0.26
+TRACK_PITCH = 0.46
+GATE_CONTACT_GAP = 0.30  # diffusion top to poly licon bottom
+PAD_WIDTH = 0.33         # poly pad around a licon, 0.08 on the long sides
+TAP_HEIGHT = 0.41
+TAP_TO_TRACK = 0.60
+
+
+@dataclass(frozen=True)
+class RowTracks:
+    """Met1 track centres of a drawn MOS row, by net."""
+
+    gate: dict[str, float]
+    diffusion: dict[str, float]
+    body: float
+    x0: float
+    x1: float
+
+
+def draw_mos_row(layout: Layout, tech: Technology, polarity: str, w: float, l: float,
+                 gate_nets: list[str], diffusion_nets: list[str], body: str,
+                 track_order: list[str] | None = None) -> RowTracks:
+    """Draws gates between diffusion columns with li1 straps, met1 tracks and a body tap.
+
+    Gate i lies between diffusion columns i and i + 1. Gate tracks sit above the
+    row and diffusion tracks below it, one per net, in first-seen order.
+    """
+    if len(diffusion_nets) != len(gate_nets) + 1:
+        raise ValueError("a MOS row needs one more diffusion column than gates")
+    rule = tech.rule
+    cut = rule("licon.size")
+    gate_space = rule("licon.gate_space")
+    end_length = rule("licon.diff_enclosure") + cut + gate_space
+
+    # Diffusion between gates of different nets is stretched so that their poly pads keep apart.
+    pad = max(l, PAD_WIDTH)
+    inner = cut + 2 * gate_space
+    if any(a != b for a, b in zip(gate_nets, gate_nets[1:])):
+        inner = max(inner, rule("poly.space") + pad - l)
+    inner = snap(inner)
+
+    # COLUMNS AND GATES
+    gates = []
+    columns = [snap(rule("licon.diff_enclosure") + cut / 2)]
+    left = snap(end_length)
+    for index in range(len(gate_nets)):
+        gates.append(left)
+        right = snap(left + l)
+        if index < len(gate_nets) - 1:
+            columns.append(snap(right + inner / 2))
+            left = snap(right + inner)
+        else:
+            columns.append(snap(right + gate_space + cut / 2))
+    diff_right = snap(columns[-1] + cut / 2 + rule("licon.diff_enclosure"))
+
+    gate_order = list(dict.fromkeys(gate_nets))
+    diffusion_order = list(dict.fromkeys(track_order or diffusion_nets))
+    gate_tracks = {net: snap(w + GATE_CONTACT_GAP + cut + 0.45 + k * TRACK_PITCH)
+                   for k, net in enumerate(gate_order)}
+    diffusion_tracks = {net: snap(-0.38 - k * TRACK_PITCH) for k, net in enumerate(diffusion_order)}
+    body_track = snap(min(diffusion_tracks.values()) - TAP_TO_TRACK)
+    track_x0 = snap(-0.15)
+    track_x1 = snap(diff_right + 0.15)
+
+    layout.rect("diff", 0, 0, diff_right, w)
+
+    # DIFFUSION CONTACTS
+    for xc, net in zip(columns, diffusion_nets):
+        cut_column(layout, "licon", xc, rule("licon.diff_enclosure"), w - rule("licon.diff_enclosure"),
+                   cut, rule("licon.space"))
+        bottom = diffusion_tracks[net] - cut / 2 - 0.04
+        layout.rect("li1", xc - cut / 2, bottom, xc + cut / 2, w - rule("licon.diff_enclosure") + 0.08, net)
+        layout.rect("mcon", xc - cut / 2, diffusion_tracks[net] - cut / 2,
+                    xc + cut / 2, diffusion_tracks[net] + cut / 2, net)
+
+    # GATES AND POLY CONTACTS
+    contact_y0 = snap(w + GATE_CONTACT_GAP)
+    pad_y0 = contact_y0 - rule("licon.poly_enclosure")
+    pad_y1 = contact_y0 + cut + rule("licon.poly_enclosure")
+    for index, (x0, net) in enumerate(zip(gates, gate_nets)):
+        xc = snap(x0 + l / 2)
+        layout.rect("poly", x0, -rule("poly.endcap"), x0 + l, pad_y1, net)
+        layout.rect("poly", xc - pad / 2, pad_y0, xc + pad / 2, pad_y1, net)
+        if index + 1 < len(gate_nets) and gate_nets[index + 1] == net:
+            layout.rect("poly", xc, pad_y0, gates[index + 1] + l / 2, pad_y1, net)
+        layout.rect("licon", xc - cut / 2, contact_y0, xc + cut / 2, contact_y0 + cut, net)
+        track = gate_tracks[net]
+        layout.rect("li1", xc - cut / 2, contact_y0 - rule("li1.licon_enclosure"),
+                    xc + cut / 2, track + cut / 2 + 0.04, net)
+        layout.rect("mcon", xc - cut / 2, track - cut / 2, xc + cut / 2, track + cut / 2, net)
+    first = snap(gates[0] + l / 2)
+    last = snap(gates[-1] + l / 2)
+    layout.rect("npc", first - cut / 2 - rule("npc.enclosure"), contact_y0 - rule("npc.enclosure"),
+                last + cut / 2 + rule("npc.enclosure"), contact_y0 + cut + rule("npc.enclosure"))
+
+    # BODY TAP
+    tap_y0 = body_track - TAP_HEIGHT / 2
+    tap_y1 = body_track + TAP_HEIGHT / 2
+    layout.rect("tap", 0, tap_y0, diff_right, tap_y1, body)
+    cut_row(layout, "licon", rule("licon.tap_enclosure"), diff_right - rule("licon.tap_enclosure"),
+            body_track, cut, rule("licon.space"), body)
+    layout.rect("li1", rule("licon.tap_enclosure") - 0.08, body_track - cut / 2,
+                diff_right - rule("licon.tap_enclosure") + 0.08, body_track + cut / 2, body)
+    cut_row(layout, "mcon", rule("licon.tap_enclosure"), diff_right - rule("licon.tap_enclosure"),
+            body_track, cut, rule("mcon.space"), body)
+
+    # IMPLANTS AND WELL
+    grow = rule("implant.enclosure")
+    channel, contact = ("nsdm", "psdm") if polarity == "n" else ("psdm", "nsdm")
+    layout.rect(channel, -grow, -grow, diff_right + grow, w + grow)
+    layout.rect(contact, -grow, tap_y0 - grow, diff_right + grow, tap_y1 + grow)
+    if polarity == "p":
+        margin = rule("nwell.pdiff_enclosure") + 0.02
+        layout.rect("nwell", -margin, tap_y0 - margin, diff_right + margin, w + margin, body)
+
+    # TRACKS
+    for net, yc in list(gate_tracks.items()) + list(diffusion_tracks.items()) + [(body, body_track)]:
+        layout.rect("met1", track_x0, yc - TRACK_HEIGHT / 2, track_x1, yc + TRACK_HEIGHT / 2, net)
+
+    return RowTracks(gate_tracks, diffusion_tracks, body_track, track_x0, track_x1)
+
+
+def row_instances(prefix: str, model: str, w: float, l: float, gate_nets: list[str],
+                  diffusion_nets: list[str], body: str) -> list[str]:
+    lines = []
+    for index, gate in enumerate(gate_nets):
+        drain, source = diffusion_nets[index], diffusion_nets[index + 1]
+        lines.append(f"X{prefix}{index} {drain} {gate} {source} {body} {model} W={w:g} L={l:g}")
+    return lines
+
+
+# MOS PRIMITIVES
+@dataclass(frozen=True, kw_only=True)
+class Mos(Cell):
+    w: float
+    l: float
+    fingers: int = 1
+    drain: str = "d"
+    gate: str = "g"
+    source: str = "s"
+    body: str = "b"
+
+    polarity = ""
+
+    def check(self) -> None:
+        kind = type(self).__name__
+        tech = self.tech
+        check_length(kind, "w", self.w, tech.rule("mos.min_w"))
+        check_length(kind, "l", self.l, tech.rule("mos.min_l"))
+        check_count(kind, "fingers", self.fingers, 1)
+        for field in ("drain", "gate", "source", "body"):
+            check_net(kind, field, getattr(self, field))
+        nets = [self.drain, self.gate, self.source, self.body]
+        if len(set(nets)) != len(nets):
+            raise CellError(kind, "nets", tuple(nets),
+                            "the four terminals of a primitive are distinct nets; tie them in a composite")
+
+    @property
+    def model(self) -> str:
+        return self.tech.model("nfet" if self.polarity == "n" else "pfet")
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        return (self.drain, self.gate, self.source, self.body)
+
+    def _diffusion_nets(self) -> list[str]:
+        return [self.source if index % 2 == 0 else self.drain for index in range(self.fingers + 1)]
+
+    def instances(self) -> list[str]:
+        return row_instances("M", self.model, self.w, self.l, [self.gate] * self.fingers,
+                             self._diffusion_nets(), self.body)
+
+    def draw(self) -> Layout:
+        layout = Layout(self.tech)
+        tracks = draw_mos_row(layout, self.tech, self.polarity, self.w, self.l,
+                              [self.gate] * self.fingers, self._diffusion_nets(), self.body,
+                              track_order=[self.drain, self.source])
+        for net, yc in [(self.gate, tracks.gate[self.gate]), (self.drain, tracks.diffusion[self.drain]),
+                        (self.source, tracks.diffusion[self.source]), (self.body, tracks.body)]:
+            layout.pin(net, "met1", tracks.x0, yc - TRACK_HEIGHT / 2, tracks.x1, yc + TRACK_HEIGHT / 2)
+        return layout
+
+
+@dataclass(frozen=True, kw_only=True)
+class Nfet(Mos):
+    polarity = "n"
+
+
+@dataclass(frozen=True, kw_only=True)
+class Pfet(Mos):
+    polarity = "p"

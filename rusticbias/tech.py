@@ -1,0 +1,133 @@
+from dataclasses import dataclass, field
+
+GRID = 0.005
+
+
+def snap(value: float) -> float:
+    return round(round(value / GRID) * GRID, 4)
+
+
+def on_grid(value: float) -> bool:
+    return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+class KitError(ValueError):
+    pass
+
+
+# GDS LAYERS
+SKY130_LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "polyres": (66, 13),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "rpm": (86, 20),
+    "urpm": (79, 20),
+    "pnpid": (82, 44),
+    "li1": (67, 20),
+    "li1.label": (67, 5),
+    "li1.pin": (67, 16),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1.label": (68, 5),
+    "met1.pin": (68, 16),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "met2.label": (69, 5),
+    "met2.pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3.label": (70, 5),
+    "met3.pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4.label": (71, 5),
+    "met4.pin": (71, 16),
+    "capm": (89, 44),
+    "boundary": (235, 4),
+}
+
+# DESIGN RULES (um)
+SKY130_RULES = {
+    "diff.width": 0.15,
+    "diff.space": 0.27,
+    "poly.width": 0.15,
+    "poly.space": 0.21,
+    "poly.endcap": 0.13,
+    "poly.diff_extension": 0.25,
+    "licon.size": 0.17,
+    "licon.space": 0.17,
+    "licon.diff_enclosure": 0.06,
+    "licon.tap_enclosure": 0.12,
+    "licon.poly_enclosure": 0.05,
+    "licon.poly_enclosure_ends": 0.08,
+    "licon.gate_space": 0.055,
+    "licon.poly_to_diff": 0.19,
+    "npc.enclosure": 0.1,
+    "li1.width": 0.17,
+    "li1.space": 0.17,
+    "li1.licon_enclosure": 0.08,
+    "mcon.size": 0.17,
+    "mcon.space": 0.19,
+    "met1.width": 0.14,
+    "met1.space": 0.14,
+    "met1.mcon_enclosure": 0.03,
+    "met1.mcon_enclosure_ends": 0.06,
+    "implant.enclosure": 0.125,
+    "implant.width": 0.38,
+    "nwell.width": 0.84,
+    "nwell.space": 1.27,
+    "nwell.pdiff_enclosure": 0.18,
+    "nwell.ndiff_space": 0.34,
+    "mos.min_w": 0.42,
+    "mos.min_l": 0.15,
+}
+
+
+@dataclass(frozen=True)
+class Technology:
+    name: str
+    layers: dict = field(repr=False)
+    rules: dict = field(repr=False)
+    models: dict = field(repr=False)
+    model_library: str
+
+    def layer(self, name: str) -> tuple[int, int]:
+        return self.layers[name]
+
+    def rule(self, name: str) -> float:
+        return self.rules[name]
+
+    def model(self, device: str) -> str:
+        return self.models[device]
+
+
+SKY130 = Technology(
+    name="sky130",
+    layers=SKY130_LAYERS,
+    rules=SKY130_RULES,
+    models={
+        "nfet": "sky130_fd_pr__nfet_01v8",
+        "pfet": "sky130_fd_pr__pfet_01v8",
+        "res_xhigh_po": "sky130_fd_pr__res_xhigh_po",
+        "res_high_po": "sky130_fd_pr__res_high_po",
+        "cap_mim": "sky130_fd_pr__cap_mim_m3_1",
+        "pnp": "sky130_fd_pr__pnp_05v5",
+    },
+    model_library="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
+)
+
+KITS = {"sky130": SKY130}
+
+
+def technology(kit: str) -> Technology:
+    try:
+        return KITS[kit]
+    except KeyError:
+        known = ", ".join(sorted(KITS))
+        raise KitError(f"kit '{kit}' is not supported (known kits: {known})") from None
