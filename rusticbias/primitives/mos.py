@@ -1,8 +1,8 @@
 from dataclasses import dataclass
 
-from .cell import Cell, CellError, check_count, check_length, check_net
-from .geometry import Layout, cut_column, cut_row
-from .tech import Technology, snap
+from ..cell import Cell, CellError, check_count, check_length, check_net
+from ..geometry import Layout, cut_column, cut_row
+from ..tech import Technology, snap
 
 # MOS ROW PITCHES (um)
 TRACK_HEIGHT = 0.26
