@@ -1,0 +1,23 @@
+PYTHON_BIN ?= python3.11
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+
+.PHONY: all build test clean
+
+all: build
+
+$(VENV)/ready: pyproject.toml
+	$(PYTHON_BIN) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+build: $(VENV)/ready
+	$(PYTHON) -m rusticbias build
+
+test: build
+	$(PYTHON) -m pytest -q
+	signoff run signoff/bias_generator.toml
+
+clean:
+	rm -rf build spec

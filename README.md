@@ -1,0 +1,50 @@
+# rusticbias
+
+rusticbias is a Python 3.11 library of analog cells for the SKY130 process. Each cell is a frozen dataclass whose widths, lengths, finger counts and nets are checked against the kit's rules when it is built. One cell object gives three views:
+
+- a SPICE subcircuit for ngspice 45, made of the kit's device instances,
+- a GDS layout drawn with gdstk on the kit's layers,
+- an abstract LEF with the pins on their own metal and obstructions over the rest.
+
+The devices are drawn by the library itself, because the kit's KLayout PCells do not load here. The central block will be `bias_generator`, a PTAT plus CTAT 1 uA current reference with start-up and a tile of four sinking and four sourcing outputs. So far the library holds the MOS primitives `Nfet` (nfet_01v8) and `Pfet` (pfet_01v8).
+
+## Use
+
+```python
+from rusticbias.primitives import Nfet
+
+sink = Nfet(name="sink", w=2.0, l=1.0, fingers=4, drain="out", gate="bias", source="vss", body="vss")
+print(sink.spice())
+sink.write_gds("sink.gds")
+open("sink.lef", "w").write(sink.lef())
+```
+
+A value that breaks a rule raises `CellError`, which names the field, the value and the rule:
+
+```
+Nfet: w = 0.415 breaks the rule: at least 0.42 um
+```
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | makes a virtual environment in .venv and writes build/gds, build/spice and build/lef for every cell of the sign-off list |
+| `make test` | builds, runs the unit tests and then `signoff run signoff/bias_generator.toml` |
+
+Models are loaded from `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`.
+
+## Tools
+
+The project needs Python 3.11, ngspice 45, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`, as well as `signoff`, the sign-off command installed on the machine. `signoff run signoff/bias_generator.toml` runs the kit's DRC, Magic and Netgen LVS, extraction, the LEF check and the benches of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. Every package named in the requirements (gdstk among them) is served by the registries here, so none is replaced.
+
+## Layout
+
+| path | contents |
+|---|---|
+| rusticbias/ | the library (`tech`, `cell`, `geometry`, `primitives`, `views`, `catalog`) |
+| signoff/bias_generator.toml | the sign-off configuration and its list of cells |
+| signoff/bias_generator.limits.toml | the specification, copied unchanged from the project lock |
+| signoff/pending | every row, cell, view, fault and study not met or not built yet |
+| tests/ | unit tests, with their inputs in tests/cases |
+| doc/ | design notes |
