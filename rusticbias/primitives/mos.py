@@ -11,6 +11,7 @@ GATE_CONTACT_GAP = 0.30  # diffusion top to poly licon bottom
 PAD_WIDTH = 0.33         # poly pad around a licon, 0.08 on the long sides
 TAP_HEIGHT = 0.41
 TAP_TO_TRACK = 0.60
+STRAP_PITCH = 0.50       # met2 straps that join the tracks of one net
 
 
 @dataclass(frozen=True)
@@ -22,6 +23,13 @@ class RowTracks:
     body: float
     x0: float
     x1: float
+
+    def track(self, net: str) -> float:
+        """One track of the net: its diffusion track, else its gate track, else the body track."""
+        for tracks in (self.diffusion, self.gate):
+            if net in tracks:
+                return tracks[net]
+        return self.body
 
 
 def draw_mos_row(layout: Layout, tech: Technology, polarity: str, w: float, l: float,
@@ -121,8 +129,23 @@ def draw_mos_row(layout: Layout, tech: Technology, polarity: str, w: float, l: f
         layout.rect("nwell", -margin, tap_y0 - margin, diff_right + margin, w + margin, body)
 
     # TRACKS
-    for net, yc in list(gate_tracks.items()) + list(diffusion_tracks.items()) + [(body, body_track)]:
-        layout.rect("met1", track_x0, yc - TRACK_HEIGHT / 2, track_x1, yc + TRACK_HEIGHT / 2, net)
+    # A net with tracks both above and below the row is joined by a met2 strap past its right end.
+    all_tracks = list(gate_tracks.items()) + list(diffusion_tracks.items()) + [(body, body_track)]
+    joined = [net for net in dict.fromkeys(net for net, _ in all_tracks)
+              if sum(1 for other, _ in all_tracks if other == net) > 1]
+    via = rule("via1.size")
+    strap_x = {net: snap(track_x1 + 0.25 + k * STRAP_PITCH) for k, net in enumerate(joined)}
+    for net, yc in all_tracks:
+        right = track_x1
+        if net in strap_x:
+            right = snap(strap_x[net] + via / 2 + rule("via1.enclosure_ends"))
+            layout.rect("via1", strap_x[net] - via / 2, yc - via / 2, strap_x[net] + via / 2, yc + via / 2, net)
+        layout.rect("met1", track_x0, yc - TRACK_HEIGHT / 2, right, yc + TRACK_HEIGHT / 2, net)
+    for net, xc in strap_x.items():
+        heights = [yc for other, yc in all_tracks if other == net]
+        half = via / 2 + rule("via1.enclosure")
+        ends = via / 2 + rule("via1.enclosure_ends")
+        layout.rect("met2", xc - half, min(heights) - ends, xc + half, max(heights) + ends, net)
 
     return RowTracks(gate_tracks, diffusion_tracks, body_track, track_x0, track_x1)
 
