@@ -2,6 +2,9 @@ PYTHON_BIN ?= python3.11
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 
+# Sources in this folder win over any installed copy, so a patched copy builds itself.
+export PYTHONPATH := $(CURDIR)
+
 .PHONY: all build test clean
 
 all: build
