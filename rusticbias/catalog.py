@@ -1,4 +1,5 @@
 from .cell import Cell
+from .composites import CommonCentroidPair, MirrorArray
 from .primitives import Nfet, Pfet
 
 
@@ -9,4 +10,13 @@ def signoff_cells() -> list[Cell]:
         Pfet(name="pfet_min", w=0.42, l=0.15),
         Nfet(name="nfet_4f_l1", w=2.0, l=1.0, fingers=4),
         Pfet(name="pfet_4f_l0p5", w=2.0, l=0.5, fingers=4),
+        CommonCentroidPair(name="pair_n_abba", polarity="n", w=2.0, l=1.0, fingers=2, body="vss"),
+        CommonCentroidPair(name="pair_n_abbaabba", polarity="n", w=1.0, l=0.5, fingers=4,
+                           source="vss", body="vss"),
+        CommonCentroidPair(name="pair_p_abba", polarity="p", w=2.0, l=1.0, fingers=2, body="vdd"),
+        CommonCentroidPair(name="pair_p_abbaabba", polarity="p", w=1.0, l=2.0, fingers=4,
+                           gate_a="da", source="vdd", body="vdd"),
+        MirrorArray(name="mirror_1x5", polarity="n", w=2.0, l=1.0, ratios=(1, 1, 1, 1, 1),
+                    drains=("in", "out1", "out2", "out3", "out4")),
+        MirrorArray(name="mirror_4to1", polarity="n", w=12.0, l=6.0, ratios=(1, 4), drains=("in", "out")),
     ]
