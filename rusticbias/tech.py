@@ -86,6 +86,19 @@ SKY130_RULES = {
     "nwell.ndiff_space": 0.34,
     "mos.min_w": 0.42,
     "mos.min_l": 0.15,
+    "polyres.widths": (0.35, 0.69, 1.41, 2.85, 5.73),
+    "polyres.min_l": 0.51,           # Magic checks P+ poly.1a on the body, which is the marker less 0.16
+    "polyres.head": 2.08,            # poly beyond the body marker, licon.1c plus li.5
+    "polyres.slot_width": 0.19,
+    "polyres.slot_length": 2.0,
+    "polyres.slot_space": 0.52,
+    "polyres.slot_enclosure": 0.08,
+    "polyres.space": 0.48,
+    "polyres.diff_space": 0.48,
+    "polyres.npc_enclosure": 0.095,
+    "polyres.psdm_enclosure": 0.125,
+    "polyres.rpm_enclosure": 0.2,
+    "rpm.width": 1.27,
 }
 
 

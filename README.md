@@ -6,7 +6,7 @@ rusticbias is a Python 3.11 library of analog cells for the SKY130 process. Each
 - a GDS layout drawn with gdstk on the kit's layers,
 - an abstract LEF with the pins on their own metal and obstructions over the rest.
 
-The devices are drawn by the library itself, because the kit's KLayout PCells do not load here. The central block will be `bias_generator`, a PTAT plus CTAT 1 uA current reference with start-up and a tile of four sinking and four sourcing outputs. So far the library holds the MOS primitives `Nfet` (nfet_01v8) and `Pfet` (pfet_01v8).
+The devices are drawn by the library itself, because the kit's KLayout PCells do not load here. The central block will be `bias_generator`, a PTAT plus CTAT 1 uA current reference with start-up and a tile of four sinking and four sourcing outputs. So far the library holds the MOS primitives `Nfet` (nfet_01v8) and `Pfet` (pfet_01v8) and the poly resistors `XhighPolyResistor` (res_xhigh_po) and `HighPolyResistor` (res_high_po).
 
 ## Use
 
@@ -24,6 +24,22 @@ A value that breaks a rule raises `CellError`, which names the field, the value 
 ```
 Nfet: w = 0.415 breaks the rule: at least 0.42 um
 ```
+
+## Poly resistors
+
+A resistor is a row of straight segments of one kit width (0.35, 0.69, 1.41, 2.85 or 5.73 um), joined in series by li1 at alternate ends, so no bend is extracted. A p-tap row under the segments is the body terminal.
+
+| port | default name | function |
+|---|---|---|
+| plus | p | first segment, bottom end |
+| minus | m | last segment, top end for an odd count and bottom end for an even one |
+| body | b | substrate under the resistor |
+
+The field `l` is the length of one segment's poly resistor marker (66/13), and Magic extracts exactly this value as the device's l. Magic reads the first 0.08 um of the marker at each end as contact, so its body layer is 0.16 um shorter than l and it adds the 0.16 um back when it writes l. Magic's P+ poly.1a width rule is checked on that shorter body, so we take 0.51 um as the shortest segment instead of the kit's 0.5 um.
+
+The SPICE view uses the kit's width-specific subcircuits (for example sky130_fd_pr__res_xhigh_po_0p35 with L only), because those are the names Magic extracts. We write one instance per segment.
+
+Note that ngspice 45 leaves the res_xhigh_po body flat over temperature, because its value is an expression of the voltage across it and the card's tc1 and tc2 are dropped. The res_high_po body is a plain model resistor and follows its card. The deck tests/cases/res_temperature.spice shows both.
 
 ## Commands
 
