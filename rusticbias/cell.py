@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass
 from functools import cached_property
@@ -22,8 +23,8 @@ class CellError(ValueError):
 
 # FIELD CHECKS
 def check_length(cell: str, field: str, value, minimum: float, maximum: float | None = None) -> None:
-    if not isinstance(value, (int, float)) or isinstance(value, bool):
-        raise CellError(cell, field, value, "a length in um is a number")
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        raise CellError(cell, field, value, "a length in um is a finite number")
     if value < minimum - 1e-9:
         raise CellError(cell, field, value, f"at least {minimum} um")
     if maximum is not None and value > maximum + 1e-9:

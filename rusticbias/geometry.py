@@ -132,3 +132,18 @@ def cut_column(layout: Layout, layer: str, xc: float, y0: float, y1: float, size
         bottom = start + index * pitch
         layout.rect(layer, xc - size / 2, bottom, xc + size / 2, bottom + size, net)
     return count
+
+
+def cut_array(layout: Layout, layer: str, x0: float, y0: float, x1: float, y1: float,
+              size: float, space: float, net: str | None = None) -> int:
+    """Centres a grid of square cuts in the box (x0, y0) (x1, y1)."""
+    rows = contact_count(y1 - y0, size, space)
+    if rows == 0:
+        raise ValueError(f"no {layer} cut fits in {y1 - y0:.3f} um")
+    pitch = size + space
+    start = snap((y0 + y1) / 2 - (rows * pitch - space) / 2)
+    count = 0
+    for index in range(rows):
+        bottom = start + index * pitch
+        count += cut_row(layout, layer, x0, x1, bottom + size / 2, size, space, net)
+    return count

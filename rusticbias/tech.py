@@ -86,6 +86,17 @@ SKY130_RULES = {
     "nwell.ndiff_space": 0.34,
     "mos.min_w": 0.42,
     "mos.min_l": 0.15,
+    "diff.tap_space": 0.27,
+    "tap.nwell_space": 0.13,
+    "nwell.ntap_enclosure": 0.18,
+    "via3.size": 0.2,
+    "via3.space": 0.2,
+    "met4.via3_enclosure": 0.065,
+    "capm.space": 0.84,
+    "capm.met3_enclosure": 0.14,
+    "capm.via3_enclosure": 0.14,
+    "mim.min_side": 2.0,   # the kit's device generator limits
+    "mim.max_side": 30.0,
 }
 
 

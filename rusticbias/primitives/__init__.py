@@ -1,3 +1,6 @@
+from .capacitor import MimCapacitor
 from .mos import Mos, Nfet, Pfet, draw_mos_row, row_instances
+from .pnp import EMITTER_SIDES, VerticalPnp
 
-__all__ = ["Mos", "Nfet", "Pfet", "draw_mos_row", "row_instances"]
+__all__ = ["EMITTER_SIDES", "MimCapacitor", "Mos", "Nfet", "Pfet", "VerticalPnp", "draw_mos_row",
+           "row_instances"]

@@ -1,0 +1,4 @@
+* pnp_w0p68 (VerticalPnp), written by rusticbias
+.subckt pnp_w0p68 e b c
+XQ0 c b e sky130_fd_pr__pnp_05v5_W0p68L0p68
+.ends pnp_w0p68

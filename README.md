@@ -6,7 +6,7 @@ rusticbias is a Python 3.11 library of analog cells for the SKY130 process. Each
 - a GDS layout drawn with gdstk on the kit's layers,
 - an abstract LEF with the pins on their own metal and obstructions over the rest.
 
-The devices are drawn by the library itself, because the kit's KLayout PCells do not load here. The central block will be `bias_generator`, a PTAT plus CTAT 1 uA current reference with start-up and a tile of four sinking and four sourcing outputs. So far the library holds the MOS primitives `Nfet` (nfet_01v8) and `Pfet` (pfet_01v8).
+The devices are drawn by the library itself, because the kit's KLayout PCells do not load here. The central block will be `bias_generator`, a PTAT plus CTAT 1 uA current reference with start-up and a tile of four sinking and four sourcing outputs. So far the library holds the MOS primitives `Nfet` (nfet_01v8) and `Pfet` (pfet_01v8), the MiM capacitor `MimCapacitor` (cap_mim_m3_1) and the vertical PNP `VerticalPnp` (pnp_05v5).
 
 ## Use
 
@@ -24,6 +24,20 @@ A value that breaks a rule raises `CellError`, which names the field, the value 
 ```
 Nfet: w = 0.415 breaks the rule: at least 0.42 um
 ```
+
+## Capacitor and PNP
+
+A `MimCapacitor` is drawn as capm over one met3 bottom plate, with a via3 array up to a met4 top plate. W and L run from 2 um to 30 um. A cell of several units places them side by side at the minimum capm spacing of 0.84 um and wires both plates in parallel, and its SPICE view repeats one instance per unit. No other met3 runs under the capacitors.
+
+A `VerticalPnp` is a p+ emitter in an n-well base, with an n-tap ring as the base contact and a p-tap ring as the collector, all under the PNP marker (82/44). Only the kit's fixed sizes are drawn, W0p68L0p68 (0.4624 um2 of emitter) and W3p40L3p40. Magic picks the model by emitter area. The collector is the substrate, so in a block it is vss.
+
+| cell | port | pin layer |
+|---|---|---|
+| MimCapacitor | top (first in the SPICE view) | met4 |
+| MimCapacitor | bottom | met3, on a strip below the capacitors |
+| VerticalPnp | emitter | met1 over the emitter |
+| VerticalPnp | base | met1 on the west side of the base ring |
+| VerticalPnp | collector | met1 on the south side of the collector ring |
 
 ## Commands
 
