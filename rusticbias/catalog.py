@@ -1,6 +1,6 @@
 from .cell import Cell
 from .composites import CommonCentroidPair, MirrorArray
-from .primitives import HighPolyResistor, Nfet, Pfet, XhighPolyResistor
+from .primitives import HighPolyResistor, MimCapacitor, Nfet, Pfet, VerticalPnp, XhighPolyResistor
 
 
 def signoff_cells() -> list[Cell]:
@@ -16,6 +16,11 @@ def signoff_cells() -> list[Cell]:
         HighPolyResistor(name="high_min", w=0.35, l=0.51),
         HighPolyResistor(name="high_4s_l20", w=0.35, l=20.0, segments=4),
         HighPolyResistor(name="high_w5p73_2s", w=5.73, l=1.0, segments=2),
+        MimCapacitor(name="mim_min", w=2.0, l=2.0),
+        MimCapacitor(name="mim_large", w=30.0, l=24.0),
+        MimCapacitor(name="mim_pair", w=23.0, l=23.0, units=2),
+        VerticalPnp(name="pnp_w0p68", size="W0p68L0p68"),
+        VerticalPnp(name="pnp_w3p40", size="W3p40L3p40"),
         CommonCentroidPair(name="pair_n_abba", polarity="n", w=2.0, l=1.0, fingers=2, body="vss"),
         CommonCentroidPair(name="pair_n_abbaabba", polarity="n", w=1.0, l=0.5, fingers=4,
                            source="vss", body="vss"),
