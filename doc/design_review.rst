@@ -10,9 +10,10 @@ resistor R_C, held there by a two-stage error amplifier that drives M_C.
 Each sourcing output is a PMOS copy on the I_P line in parallel with one on
 the M_C line, and each sinking output is an NMOS copy of a summing diode.
 
-The architecture carries every fix in the table. So far the library holds only
-the MOS primitives, so none of the covering tests or runs exist yet. Each one
-comes with a later step of the order of work, and until it exists it is
+The architecture carries every fix in the table. So far the library holds the
+six primitive devices, the common-centroid pair and the mirror array. Of the
+covering tests and runs only the unit test of finding 5 exists. Each of the
+others comes with a later step of the order of work, and until it exists it is
 listed as pending in ``signoff/pending`` under the key given in its row.
 
 Findings
@@ -93,9 +94,10 @@ Findings
      - medium
      - Every copy has its line's L and is cascoded where its drain follows
        vdd. Longer copies are no longer an option.
-     - Step 3, a unit test that MirrorArray refuses units of unequal L.
-       Step 7, row ``temperature_drift`` after extraction. Pending as
-       ``rusticbias:cell:MirrorArray`` and
+     - Step 3, the unit test
+       ``tests/test_composites.py::test_mirror_refuses_unequal_units``, which
+       builds MirrorArray with unequal W and with unequal L and expects an
+       error. Step 7, row ``temperature_drift`` after extraction. Pending as
        ``bias_generator:spec:temperature_drift``.
    * - 6. Fold branch headroom
      - The fold PMOS diode takes 1.07 V at ss, -40 C, 1.2 V and leaves 0.12 to

@@ -55,6 +55,27 @@ A `VerticalPnp` is a p+ emitter in an n-well base, with an n-tap ring as the bas
 | VerticalPnp | base | met1 on the west side of the base ring |
 | VerticalPnp | collector | met1 on the south side of the collector ring |
 
+## Composites
+
+`CommonCentroidPair` draws two matched NMOS or PMOS devices, A and B, in one row of fingers in the pattern ABBA (two fingers each) or ABBAABBA (four fingers each). `MirrorArray` draws a diode-connected reference and any number of copies with integer ratios, for example (1, 4) or (1, 1, 1, 1, 1). Its unit is a slot of two fingers of half the unit width around a shared drain, and the slots are ordered so that each device's centroid lies on the centre of the row. Where more than one device has an odd count, every unit is split into two slots of a quarter of the unit width. A copy of another W or L than the reference is refused, because it drifts with temperature. Repeated units are repeated instances in the SPICE view.
+
+Both rows end in a dummy finger at each side whose gate, drain and source are on the end column's net, so Netgen drops it. The body is a tap row along the bottom.
+
+| cell | ports |
+|---|---|
+| CommonCentroidPair | drain_a, drain_b, gate_a, gate_b, source, body (a net may be shared, for example gate_a = drain_a) |
+| MirrorArray | one drain per ratio (the first is the reference, its diode), source, body |
+
+`rusticbias.checks.check_common_centroid` reads the gates back from a built GDS and fails when a device's centroid lies more than one gate pitch from the centre of the row.
+
+The bench benches/mirror.sp feeds 1 uA into the reference of mirror_4to1 (ratios (1, 4), units W 12 um, L 6 um) and holds the output at 0.6 V. After extraction the `signoff run` on commit 3e9b88b measured these ratios (limit 3.88 to 4.12):
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 3.99369 | 4.00703 | 4.01865 |
+| ss | 3.98869 | 4.00291 | 4.01525 |
+| ff | 3.99874 | 4.01119 | 4.02208 |
+
 ## Commands
 
 | command | what it does |
@@ -72,9 +93,11 @@ The project needs Python 3.11, ngspice 45, Magic, Netgen, KLayout and the sky130
 
 | path | contents |
 |---|---|
-| rusticbias/ | the library (`tech`, `cell`, `geometry`, `primitives`, `views`, `catalog`) |
-| signoff/bias_generator.toml | the sign-off configuration and its list of cells |
+| rusticbias/ | the library (`tech`, `cell`, `geometry`, `primitives`, `composites`, `checks`, `views`, `spice`, `catalog`) |
+| benches/ | ngspice decks of the specification's benches |
+| signoff/bias_generator.toml | the sign-off configuration, its list of cells, benches and fault entries |
 | signoff/bias_generator.limits.toml | the specification, copied unchanged from the project lock |
 | signoff/pending | every row, cell, view, fault and study not met or not built yet |
 | tests/ | unit tests, with their inputs in tests/cases |
+| tests/faults/ | deliberate test bugs, as patches that `signoff run` applies to a copy |
 | doc/ | design notes |
