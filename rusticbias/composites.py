@@ -40,9 +40,35 @@ def _check_finger_width(kind: str, field: str, value: float, parts: int, minimum
                         f"splits into {parts} fingers of at least {minimum} um on the 5 nm grid")
 
 
+# FINGER ROW
+@dataclass(frozen=True, kw_only=True)
+class _FingerRow(Cell):
+    """One row of equal fingers, with a dummy at each end and a body tap row."""
+
+    def _row(self) -> tuple[list[str], list[str], list[tuple[str, str, str]]]:
+        raise NotImplementedError
+
+    def _finger_size(self) -> tuple[float, float]:
+        raise NotImplementedError
+
+    def instances(self) -> list[str]:
+        _, _, fingers = self._row()
+        w, l = self._finger_size()
+        return _instances("M", _model(self, self.polarity), w, l, fingers, self.body)
+
+    def draw(self) -> Layout:
+        layout = Layout(self.tech)
+        gates, columns, _ = self._row()
+        gates, columns = _with_dummies(gates, columns)
+        w, l = self._finger_size()
+        tracks = draw_mos_row(layout, self.tech, self.polarity, w, l, gates, columns, self.body)
+        _row_pins(layout, tracks, self.ports)
+        return layout
+
+
 # COMMON-CENTROID PAIR
 @dataclass(frozen=True, kw_only=True)
-class CommonCentroidPair(Cell):
+class CommonCentroidPair(_FingerRow):
     """Two matched devices in an ABBA finger pattern, with a dummy at each end."""
 
     polarity: str = "n"
@@ -90,17 +116,8 @@ class CommonCentroidPair(Cell):
         fingers = [(drain[device], gate[device], self.source) for device in pattern]
         return gates, columns, fingers
 
-    def instances(self) -> list[str]:
-        _, _, fingers = self._row()
-        return _instances("M", _model(self, self.polarity), self.w, self.l, fingers, self.body)
-
-    def draw(self) -> Layout:
-        layout = Layout(self.tech)
-        gates, columns, _ = self._row()
-        gates, columns = _with_dummies(gates, columns)
-        tracks = draw_mos_row(layout, self.tech, self.polarity, self.w, self.l, gates, columns, self.body)
-        _row_pins(layout, tracks, self.ports)
-        return layout
+    def _finger_size(self) -> tuple[float, float]:
+        return self.w, self.l
 
 
 # MIRROR ARRAY
@@ -124,7 +141,7 @@ def centred_pattern(counts: list[int]) -> str:
 
 
 @dataclass(frozen=True, kw_only=True)
-class MirrorArray(Cell):
+class MirrorArray(_FingerRow):
     """A diode-connected reference and its copies, built from equal interdigitated units.
 
     Each unit is a slot of two fingers around a shared drain. Where more than one
@@ -215,15 +232,5 @@ class MirrorArray(Cell):
             fingers += [(drain, self.gate, self.source)] * 2
         return gates, columns, fingers
 
-    def instances(self) -> list[str]:
-        _, _, fingers = self._row()
-        return _instances("M", _model(self, self.polarity), self.finger_w, self.unit_l, fingers, self.body)
-
-    def draw(self) -> Layout:
-        layout = Layout(self.tech)
-        gates, columns, _ = self._row()
-        gates, columns = _with_dummies(gates, columns)
-        tracks = draw_mos_row(layout, self.tech, self.polarity, self.finger_w, self.unit_l,
-                              gates, columns, self.body)
-        _row_pins(layout, tracks, self.ports)
-        return layout
+    def _finger_size(self) -> tuple[float, float]:
+        return self.finger_w, self.unit_l
