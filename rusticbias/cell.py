@@ -47,6 +47,20 @@ def check_net(cell: str, field: str, value) -> None:
         raise CellError(cell, field, value, "a named net (a letter or _ then letters, digits or _)")
 
 
+COUNT_WORDS = {2: "two", 3: "three", 4: "four"}
+
+
+def check_terminals(cell: str, owner, fields: tuple[str, ...]) -> None:
+    """Each terminal field names a net, and no two terminals of a primitive share one."""
+    for field in fields:
+        check_net(cell, field, getattr(owner, field))
+    nets = [getattr(owner, field) for field in fields]
+    if len(set(nets)) != len(nets):
+        count = COUNT_WORDS.get(len(nets), str(len(nets)))
+        raise CellError(cell, "nets", tuple(nets),
+                        f"the {count} terminals of a primitive are distinct nets; tie them in a composite")
+
+
 def check_choice(cell: str, field: str, value, allowed) -> None:
     if value not in allowed:
         names = ", ".join(str(item) for item in allowed)

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from ..cell import Cell, CellError, check_count, check_length, check_net
+from ..cell import Cell, check_count, check_length, check_terminals
 from ..geometry import Layout, cut_array
 from ..tech import snap
 
@@ -23,10 +23,7 @@ class MimCapacitor(Cell):
         check_length(kind, "w", self.w, rule("mim.min_side"), rule("mim.max_side"))
         check_length(kind, "l", self.l, rule("mim.min_side"), rule("mim.max_side"))
         check_count(kind, "units", self.units, 1)
-        check_net(kind, "top", self.top)
-        check_net(kind, "bottom", self.bottom)
-        if self.top == self.bottom:
-            raise CellError(kind, "nets", (self.top, self.bottom), "the two plates are distinct nets")
+        check_terminals(kind, self, ("top", "bottom"))
 
     @property
     def model(self) -> str:

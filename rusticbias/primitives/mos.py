@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from ..cell import Cell, CellError, check_count, check_length, check_net
+from ..cell import Cell, check_count, check_length, check_terminals
 from ..geometry import Layout, cut_column, cut_row
 from ..tech import Technology, snap
 
@@ -178,12 +178,7 @@ class Mos(Cell):
         check_length(kind, "w", self.w, tech.rule("mos.min_w"))
         check_length(kind, "l", self.l, tech.rule("mos.min_l"))
         check_count(kind, "fingers", self.fingers, 1)
-        for field in ("drain", "gate", "source", "body"):
-            check_net(kind, field, getattr(self, field))
-        nets = [self.drain, self.gate, self.source, self.body]
-        if len(set(nets)) != len(nets):
-            raise CellError(kind, "nets", tuple(nets),
-                            "the four terminals of a primitive are distinct nets; tie them in a composite")
+        check_terminals(kind, self, ("drain", "gate", "source", "body"))
 
     @property
     def model(self) -> str:

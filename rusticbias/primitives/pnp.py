@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from ..cell import Cell, CellError, check_choice, check_net
+from ..cell import Cell, check_choice, check_terminals
 from ..geometry import Layout, cut_array, cut_column, cut_row
 from ..tech import Technology
 
@@ -55,12 +55,7 @@ class VerticalPnp(Cell):
     def check(self) -> None:
         kind = type(self).__name__
         check_choice(kind, "size", self.size, tuple(EMITTER_SIDES))
-        for field in ("emitter", "base", "collector"):
-            check_net(kind, field, getattr(self, field))
-        nets = [self.emitter, self.base, self.collector]
-        if len(set(nets)) != len(nets):
-            raise CellError(kind, "nets", tuple(nets),
-                            "the three terminals of a primitive are distinct nets; tie them in a composite")
+        check_terminals(kind, self, ("emitter", "base", "collector"))
 
     @property
     def model(self) -> str:

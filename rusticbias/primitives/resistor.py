@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from math import ceil
 
-from ..cell import Cell, CellError, check_choice, check_count, check_length, check_net
+from ..cell import Cell, check_choice, check_count, check_length, check_terminals
 from ..geometry import Layout, contact_count, cut_column, cut_row
 from ..tech import GRID, snap
 
@@ -29,12 +29,7 @@ class PolyResistor(Cell):
         check_choice(kind, "w", self.w, rule("polyres.widths"))
         check_length(kind, "l", self.l, rule("polyres.min_l"))
         check_count(kind, "segments", self.segments, 1)
-        for field in ("plus", "minus", "body"):
-            check_net(kind, field, getattr(self, field))
-        nets = [self.plus, self.minus, self.body]
-        if len(set(nets)) != len(nets):
-            raise CellError(kind, "nets", tuple(nets),
-                            "the three terminals of a primitive are distinct nets; tie them in a composite")
+        check_terminals(kind, self, ("plus", "minus", "body"))
 
     @property
     def model(self) -> str:
