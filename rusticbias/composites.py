@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from .cell import Cell, CellError, check_choice, check_count, check_length, check_net
 from .geometry import Layout
-from .primitives.mos import TRACK_HEIGHT, draw_mos_row
+from .primitives.mos import TRACK_HEIGHT, draw_mos_row, row_instances
 from .tech import on_grid, snap
 
 DEVICE_LETTERS = "ABCDEFGHIJKLMNOPQRSTUVWXYZ"
@@ -16,12 +16,6 @@ def _row_pins(layout: Layout, tracks, ports: tuple[str, ...]) -> None:
     for net in ports:
         yc = tracks.track(net)
         layout.pin(net, "met1", tracks.x0, yc - TRACK_HEIGHT / 2, tracks.x1, yc + TRACK_HEIGHT / 2)
-
-
-def _instances(prefix: str, model: str, w: float, l: float, fingers: list[tuple[str, str, str]],
-               body: str) -> list[str]:
-    return [f"X{prefix}{index} {drain} {gate} {source} {body} {model} W={w:g} L={l:g}"
-            for index, (drain, gate, source) in enumerate(fingers)]
 
 
 def _with_dummies(gates: list[str], columns: list[str]) -> tuple[list[str], list[str]]:
@@ -54,7 +48,7 @@ class _FingerRow(Cell):
     def instances(self) -> list[str]:
         _, _, fingers = self._row()
         w, l = self._finger_size()
-        return _instances("M", _model(self, self.polarity), w, l, fingers, self.body)
+        return row_instances("M", _model(self, self.polarity), w, l, fingers, self.body)
 
     def draw(self) -> Layout:
         layout = Layout(self.tech)

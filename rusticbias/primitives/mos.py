@@ -150,13 +150,11 @@ def draw_mos_row(layout: Layout, tech: Technology, polarity: str, w: float, l: f
     return RowTracks(gate_tracks, diffusion_tracks, body_track, track_x0, track_x1)
 
 
-def row_instances(prefix: str, model: str, w: float, l: float, gate_nets: list[str],
-                  diffusion_nets: list[str], body: str) -> list[str]:
-    lines = []
-    for index, gate in enumerate(gate_nets):
-        drain, source = diffusion_nets[index], diffusion_nets[index + 1]
-        lines.append(f"X{prefix}{index} {drain} {gate} {source} {body} {model} W={w:g} L={l:g}")
-    return lines
+def row_instances(prefix: str, model: str, w: float, l: float, fingers: list[tuple[str, str, str]],
+                  body: str) -> list[str]:
+    """One kit device per finger, each given as (drain, gate, source)."""
+    return [f"X{prefix}{index} {drain} {gate} {source} {body} {model} W={w:g} L={l:g}"
+            for index, (drain, gate, source) in enumerate(fingers)]
 
 
 # MOS PRIMITIVES
@@ -192,8 +190,9 @@ class Mos(Cell):
         return [self.source if index % 2 == 0 else self.drain for index in range(self.fingers + 1)]
 
     def instances(self) -> list[str]:
-        return row_instances("M", self.model, self.w, self.l, [self.gate] * self.fingers,
-                             self._diffusion_nets(), self.body)
+        nets = self._diffusion_nets()
+        fingers = [(nets[index], self.gate, nets[index + 1]) for index in range(self.fingers)]
+        return row_instances("M", self.model, self.w, self.l, fingers, self.body)
 
     def draw(self) -> Layout:
         layout = Layout(self.tech)
