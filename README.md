@@ -6,7 +6,7 @@ rusticbias is a Python 3.11 library of analog cells for the SKY130 process. Each
 - a GDS layout drawn with gdstk on the kit's layers,
 - an abstract LEF with the pins on their own metal and obstructions over the rest.
 
-The devices are drawn by the library itself, because the kit's KLayout PCells do not load here. The central block will be `bias_generator`, a PTAT plus CTAT 1 uA current reference with start-up and a tile of four sinking and four sourcing outputs. So far the library holds the MOS primitives `Nfet` (nfet_01v8) and `Pfet` (pfet_01v8) the poly resistors `XhighPolyResistor` (res_xhigh_po) and `HighPolyResistor` (res_high_po), the MiM capacitor `MimCapacitor` (cap_mim_m3_1) and the vertical PNP `VerticalPnp` (pnp_05v5). The composites `CommonCentroidPair` and `MirrorArray` are built from the MOS rows.
+The devices are drawn by the library itself, because the kit's KLayout PCells do not load here. The central block will be `bias_generator`, a PTAT plus CTAT 1 uA current reference with start-up and a tile of four sinking and four sourcing outputs. So far the library holds the MOS primitives `Nfet` (nfet_01v8) and `Pfet` (pfet_01v8), the poly resistors `XhighPolyResistor` (res_xhigh_po) and `HighPolyResistor` (res_high_po), the MiM capacitor `MimCapacitor` (cap_mim_m3_1) and the vertical PNP `VerticalPnp` (pnp_05v5). The composites `CommonCentroidPair` and `MirrorArray` are built from the MOS rows.
 
 ## Use
 
