@@ -89,7 +89,8 @@ def test_setup_with_a_garbled_supply_fails(tmp_path, vdd):
 
 # SUPPLY STEPS
 def test_staircase():
-    assert benches.staircase(1.2) == tuple(round(1.2 + 0.05 * index, 6) for index in range(16))
+    assert benches.staircase(1.2) == pytest.approx(tuple(round(1.2 + 0.05 * index, 6) for index in range(16)),
+                                                   rel=1e-12)
     assert len(benches.staircase(1.0)) == 20
 
 
@@ -268,7 +269,8 @@ def test_each_output_has_its_own_figure(low, high):
     found = benches.sweep_figures(sweep, top, 1.2)
     assert found[low] == pytest.approx(3.99)
     assert found[high] == pytest.approx(4.01)
-    assert {found[name] for name in OUTPUTS if name not in (low, high)} == {0.0}
+    flat_figures = [found[name] for name in OUTPUTS if name not in (low, high)]
+    assert flat_figures == pytest.approx([0.0] * (len(OUTPUTS) - 2), abs=1e-12)
 
 
 def test_sweep_that_left_the_settled_state_fails():

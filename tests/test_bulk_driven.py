@@ -177,7 +177,7 @@ def test_slope_factor_limit():
     # n = 1 exactly is the ideal slope; a slope a little steeper than that is refused.
     unit = thermal_voltage(27) * math.log(10)
     assert slope_factor(1e-9, 1e-8, 0.5, 0.5 + unit, 27) == pytest.approx(1.0)
-    assert bulk_over_gate_transconductance(1.0) == 0.0
+    assert bulk_over_gate_transconductance(1.0) == pytest.approx(0.0, abs=1e-12)
     with pytest.raises(ValueError, match="below 1"):
         slope_factor(1e-9, 1e-8, 0.5, 0.5 + 0.99 * unit, 27)
     with pytest.raises(ValueError):

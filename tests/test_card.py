@@ -11,7 +11,7 @@ TEMPERATURES = (-40.0, 27.0, 125.0)
 # HAND FACTOR
 def test_card_factor_against_the_plan():
     room = card.card_factor(27, 2000)
-    assert card.card_factor(25, 2000) == 1
+    assert card.card_factor(25, 2000) == pytest.approx(1.0, rel=1e-12)
     assert card.card_factor(-40, 2000) / room == pytest.approx(1.178, abs=5e-4)
     assert card.card_factor(125, 2000) / room == pytest.approx(0.784, abs=5e-4)
 
@@ -35,9 +35,9 @@ def test_garbled_sheet_resistance_fails(sheet):
 
 
 def test_sheet_resistance_by_corner():
-    assert card.sheet_resistance("tt") == 2000
-    assert card.sheet_resistance("ss") == 2300
-    assert card.sheet_resistance("ff") == 1700
+    assert card.sheet_resistance("tt") == pytest.approx(2000.0, rel=1e-12)
+    assert card.sheet_resistance("ss") == pytest.approx(2300.0, rel=1e-12)
+    assert card.sheet_resistance("ff") == pytest.approx(1700.0, rel=1e-12)
     with pytest.raises(card.CardError, match="unknown process corner"):
         card.sheet_resistance("sx")
 

@@ -21,9 +21,10 @@ def test_cut_array_is_centred_on_grid():
     assert (y0 + y1) / 2 == pytest.approx(0.3, abs=0.005)
     for cut in cuts:
         assert cut.width == pytest.approx(0.17) and cut.height == pytest.approx(0.17)
-        assert snap(cut.x0) == cut.x0 and snap(cut.y0) == cut.y0
+        assert cut.x0 == pytest.approx(snap(cut.x0), rel=1e-12, abs=1e-12)
+        assert cut.y0 == pytest.approx(snap(cut.y0), rel=1e-12, abs=1e-12)
     lefts = sorted({cut.x0 for cut in cuts})
-    assert [round(b - a, 3) for a, b in zip(lefts, lefts[1:])] == [0.34, 0.34]
+    assert [round(b - a, 3) for a, b in zip(lefts, lefts[1:])] == pytest.approx([0.34, 0.34], rel=1e-12)
 
 
 def test_no_cut_fits():

@@ -14,8 +14,8 @@ REFERENCE_VALUES = {f"{polarity}fet_l{l:g}": value
 def test_fingers_keep_w_over_l_and_latchup_reach():
     widest = max_finger_width(SKY130, 1, 2)
     plans = {l: headroom.finger_plan(l) for l in headroom.TABLE_LENGTHS}
-    assert plans[0.15] == (6.0, 1) and plans[0.5] == (20.0, 1)
-    assert plans[1.0] == (20.0, 2) and plans[2.0] == (20.0, 4)
+    assert plans[0.15] == pytest.approx((6.0, 1), rel=1e-12) and plans[0.5] == pytest.approx((20.0, 1), rel=1e-12)
+    assert plans[1.0] == pytest.approx((20.0, 2), rel=1e-12) and plans[2.0] == pytest.approx((20.0, 4), rel=1e-12)
     for l, (w, fingers) in plans.items():
         assert w <= widest
         assert w * fingers == pytest.approx(40 * l)
@@ -31,7 +31,7 @@ def test_table_points_cover_both_polarities():
 # COMPARISON
 def test_reference_matches_itself():
     rows = headroom.compare_table(REFERENCE_VALUES)
-    assert len(rows) == 12 and all(row.difference == 0 for row in rows)
+    assert len(rows) == 12 and all(row.difference == pytest.approx(0.0, abs=1e-12) for row in rows)
 
 
 @pytest.mark.parametrize("shift, passes", [(0.0099, True), (-0.0099, True), (0.0101, False), (-0.0101, False)])

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -23,6 +24,21 @@ def two_pole_margin(gain, first, second):
     b = 1 / first**2 + 1 / second**2
     crossover = math.sqrt((-b + math.sqrt(b * b - 4 * a * (1 - gain**2))) / (2 * a))
     return crossover, 180 - math.degrees(math.atan(crossover / first) + math.atan(crossover / second))
+
+
+def assert_same_margins(first, second):
+    """Field by field, each number within 1e-12 and a missing margin only against another missing one.
+
+    Equal loops built in another order round their last bit differently on different vector units, so the numbers
+    are not compared exactly.
+    """
+    assert type(first) is type(second)
+    for field in dataclasses.fields(first):
+        ours, theirs = getattr(first, field.name), getattr(second, field.name)
+        if ours is None or theirs is None:
+            assert ours is theirs, field.name
+        else:
+            assert ours == pytest.approx(theirs, rel=1e-12), field.name
 
 
 # MARGINS OF KNOWN LOOPS
@@ -56,7 +72,8 @@ def test_three_pole_loop_is_unstable():
 
 
 def test_pole_order_does_not_matter():
-    assert loopgain.margins(FREQUENCY, poles(1000, 1e3, 1e6)) == loopgain.margins(FREQUENCY, poles(1000, 1e6, 1e3))
+    assert_same_margins(loopgain.margins(FREQUENCY, poles(1000, 1e3, 1e6)),
+                        loopgain.margins(FREQUENCY, poles(1000, 1e6, 1e3)))
 
 
 def test_worst_loop_both_orders():

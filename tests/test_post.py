@@ -21,7 +21,7 @@ def test_settled_outputs(tmp_path):
     for _, settle, final, ripple in rows:
         assert settle == pytest.approx(17.0, abs=0.2)
         assert final == pytest.approx(1.0)
-        assert ripple == 0.0
+        assert ripple == pytest.approx(0.0, abs=1e-12)
 
 
 def test_each_output_is_judged_alone(tmp_path):

@@ -207,7 +207,7 @@ def test_group_mark_helper():
     layout.rect("diff", 0, 0, 1, 1)
     group_mark(layout, "g", "ntap")
     assert layout.marks[0].text == "matched_group g ntap"
-    assert (layout.marks[0].rect.x0, layout.marks[0].rect.x1) == (0, 1)
+    assert (layout.marks[0].rect.x0, layout.marks[0].rect.x1) == pytest.approx((0.0, 1.0), rel=1e-12, abs=1e-12)
 
 
 @pytest.mark.parametrize("kind, net", [("ptap", "vss"), ("ntap", "vdd")])

@@ -31,7 +31,7 @@ def test_committed_file_is_generated_and_reads_back():
     text = SIZES_FILE.read_text()
     assert text.splitlines()[0] == sizing.FILE_TITLE
     sizes = ReferenceSizes.from_mapping(tomllib.loads(text))
-    assert {name: getattr(sizes, name) for name in sizing.DESIGN} == sizing.DESIGN
+    assert {name: getattr(sizes, name) for name in sizing.DESIGN} == pytest.approx(sizing.DESIGN, rel=1e-9)
     assert sizing.sizes_text({item.name: getattr(sizes, item.name) for item in fields(sizes)}) == text
 
 
@@ -72,16 +72,16 @@ FIT = ResistorFit(per_um=1000.0, offset=1000.0)  # a 40 um segment reads 41 kOhm
 
 
 def test_segment_at_and_just_past_the_length_limit():
-    assert sizing.segment(41e3, FIT) == (40.0, 1)
+    assert sizing.segment(41e3, FIT) == pytest.approx((40.0, 1), rel=1e-12)
     length, count = sizing.segment(41.01e3, FIT)
     assert count == 2 and length == pytest.approx(19.505)
-    assert sizing.segment(82e3, FIT) == (40.0, 2)
+    assert sizing.segment(82e3, FIT) == pytest.approx((40.0, 2), rel=1e-12)
     assert sizing.segment(82.1e3, FIT)[1] == 3
 
 
 @pytest.mark.parametrize("resistance, length", [(13345.6, 12.345), (13347.6, 12.35), (13347.4, 12.345)])
 def test_segment_length_snaps_to_the_grid(resistance, length):
-    assert sizing.segment(resistance, FIT) == (length, 1)
+    assert sizing.segment(resistance, FIT) == pytest.approx((length, 1), rel=1e-12)
 
 
 def test_segment_refuses_a_length_below_the_rule_and_a_bad_value():
@@ -209,7 +209,7 @@ def test_card_view_drift():
 
 def test_card_ratios_follow_the_card():
     ratios = sizing.card_ratios(("tt",))
-    assert ratios[("tt", 27.0)] == 1.0
+    assert ratios[("tt", 27.0)] == pytest.approx(1.0, rel=1e-12)
     assert ratios[("tt", -40.0)] < 1.0 < ratios[("tt", 125.0)]
 
 

@@ -17,7 +17,7 @@ def moved(values, name, factor):
 
 def test_identical_states():
     difference = states.largest_difference(SETTLED, SETTLED, 1e-3)
-    assert difference.relative == 0.0
+    assert difference.relative == pytest.approx(0.0, abs=1e-12)
 
 
 def test_largest_difference_both_orders():

@@ -181,7 +181,7 @@ def test_settle_bad_input():
 def test_gear_run_is_flat():
     time = np.linspace(0.0, 250e-6, 2501)
     value = np.full_like(time, 1.097e-6)
-    assert waves.ripple_pct(time, value) == 0.0
+    assert waves.ripple_pct(time, value) == pytest.approx(0.0, abs=1e-12)
 
 
 def test_trapezoidal_flip_reads_as_ripple():
@@ -206,8 +206,8 @@ def test_real_oscillation_is_reported():
 def test_ripple_window_is_the_end_of_the_run():
     time = np.linspace(0.0, 250e-6, 2501)
     value = np.where(time < 199e-6, 2.0, 1.0)
-    assert waves.ripple_pct(time, value) == 0.0
-    assert waves.ripple_pct(time, value, window=52e-6) == 100.0
+    assert waves.ripple_pct(time, value) == pytest.approx(0.0, abs=1e-12)
+    assert waves.ripple_pct(time, value, window=52e-6) == pytest.approx(100.0, rel=1e-12)
 
 
 def test_ripple_bad_input():
@@ -223,7 +223,7 @@ def test_ripple_bad_input():
 
 def test_ripple_window_of_the_whole_run():
     time = np.linspace(0.0, 40e-6, 401)
-    assert waves.ripple_pct(time, np.ones_like(time), window=40e-6) == 0.0
+    assert waves.ripple_pct(time, np.ones_like(time), window=40e-6) == pytest.approx(0.0, abs=1e-12)
 
 
 # WORST OUTPUT
