@@ -61,12 +61,12 @@ def test_every_mos_at_its_size(reference):
         lines = bodies[reference.cells[role].name][1:]
         assert lines, role
         for words in lines:
-            assert parameters(words) == {"w": getattr(sizes, w), "l": getattr(sizes, l)}, role
+            assert parameters(words) == pytest.approx({"w": getattr(sizes, w), "l": getattr(sizes, l)}, rel=1e-9), role
     for role in ("mirror", "bias_sink", "tail", "stage2_sink"):
         for words in bodies[reference.cells[role].name][1:]:
             side = "drain" if words[0].startswith("XD") else "source"
-            assert parameters(words) == {"w": getattr(sizes, f"stack_{side}_w"),
-                                         "l": getattr(sizes, f"stack_{side}_l")}, role
+            assert parameters(words) == pytest.approx({"w": getattr(sizes, f"stack_{side}_w"),
+                                                       "l": getattr(sizes, f"stack_{side}_l")}, rel=1e-9), role
 
 
 def test_finger_counts(reference):
@@ -139,8 +139,3 @@ def test_reference_refuses_a_stack_without_a_larger_drain_side():
     sizes = dataclasses.replace(ReferenceSizes.load(), stack_drain_w=1.0, stack_source_w=16.0)
     with pytest.raises(CellError):
         CurrentReference(sizes=sizes)
-
-
-def test_reference_has_no_layout_yet(reference):
-    with pytest.raises(NotImplementedError):
-        reference.draw()

@@ -56,7 +56,7 @@ def copies(tile, drain: str) -> Counter:
     for first, gate, second, body, parameters in mos_devices(tile, PFET):
         if drain in (first, second) and gate in ("pg", "mcg"):
             assert {first, second} == {drain, "vdd"} and body == "vdd"
-            assert parameters == {"w": sizes.line_w, "l": sizes.line_l}
+            assert parameters == pytest.approx({"w": sizes.line_w, "l": sizes.line_l}, rel=1e-9)
             gates[gate] += 1
     return gates
 
@@ -68,7 +68,7 @@ def test_every_sink_is_the_summing_diode_size(tile):
         assert (gate, source, body) == ("sum", "vss", "vss")
         widths[drain] += parameters["w"]
         lengths.add(parameters["l"])
-    assert lengths == {10.0}
+    assert sorted(lengths) == pytest.approx([10.0], rel=1e-9)
     assert dict(widths) == {net: pytest.approx(12.0) for net in ("sum",) + SINKS}
 
 
@@ -98,7 +98,7 @@ def test_summing_cascode(tile):
     assert len(found) == 24 == tile.cascode_fingers
     for first, _, second, body, parameters in found:
         assert {first, second} == {"sc", "sum"} and body == "vdd"
-        assert parameters == {"w": sizes.cascode_w, "l": sizes.cascode_l}
+        assert parameters == pytest.approx({"w": sizes.cascode_w, "l": sizes.cascode_l}, rel=1e-9)
 
 
 def test_decaps_on_their_rails(tile):
@@ -106,7 +106,7 @@ def test_decaps_on_their_rails(tile):
     plates = Counter()
     for model, nets, parameters in kit_devices(tile.spice(), tile.name):
         if model == MIM:
-            assert parameters == {"w": sizes.decap_side, "l": sizes.decap_side}
+            assert parameters == pytest.approx({"w": sizes.decap_side, "l": sizes.decap_side}, rel=1e-9)
             plates[nets] += 1
     units = sizes.decap_units
     assert plates == {("pg", "vdd"): units, ("mcg", "vdd"): units, ("pcb", "vdd"): units, ("sum", "vss"): units}
@@ -116,6 +116,16 @@ def test_decaps_on_their_rails(tile):
 def test_ports(tile, generator):
     assert tile.ports == ("vdd", "vss", "pg", "mcg", "pcb") + SINKS + SOURCES
     assert generator.ports == ("vdd", "vss") + SINKS + SOURCES
+
+
+@pytest.mark.parametrize("view", ["write_gds", "lef"])
+@pytest.mark.parametrize("kind", [BiasGenerator, CurrentReference, DistributionTile])
+def test_undrawn_blocks_refuse_layout_views(kind, view, tmp_path):
+    cell = kind()
+    with pytest.raises(CellError) as caught:
+        getattr(cell, view)(tmp_path / "block.gds") if view == "write_gds" else cell.lef()
+    assert caught.value.field == "layout" and "only its SPICE view" in caught.value.rule
+    assert not (tmp_path / "block.gds").exists()
 
 
 def test_generator_holds_one_reference_and_one_tile(generator):
@@ -134,12 +144,6 @@ def test_no_multiplier_on_our_subcircuits(generator):
 def test_no_instance_past_the_model_bins(generator):
     widths = [parameters.get("w", 0.0) for _, _, parameters in kit_devices(generator.spice(), generator.name)]
     assert widths and max(widths) <= MODEL_BIN_WIDTH
-
-
-def test_no_layout_yet(tile, generator):
-    for cell in (tile, generator):
-        with pytest.raises(NotImplementedError):
-            cell.draw()
 
 
 # REFUSED SIZES

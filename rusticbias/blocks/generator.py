@@ -3,13 +3,14 @@ from dataclasses import dataclass, field, fields
 from ..cell import Cell, CellError
 from .reference import CurrentReference
 from .tile import DistributionTile, SINKS, SOURCES
+from .wiring import UndrawnBlock
 
 PORTS = ("vdd", "vss") + SINKS + SOURCES
 LINES = ("vdd", "vss", "pg", "mcg", "pcb")
 
 
 @dataclass(frozen=True, kw_only=True)
-class BiasGenerator(Cell):
+class BiasGenerator(UndrawnBlock):
     """The current reference and its distribution tile, joined by the lines pg, mcg and pcb."""
 
     name: str = "bias_generator"

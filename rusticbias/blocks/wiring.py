@@ -1,7 +1,17 @@
-from ..cell import Cell
+from ..cell import Cell, CellError
+from ..geometry import Layout
 
 
-class WiredBlock(Cell):
+class UndrawnBlock(Cell):
+    """A block that has a SPICE view and no layout yet, so that it refuses its GDS and LEF views."""
+
+    def draw(self) -> Layout:
+        kind = type(self).__name__
+        raise CellError(kind, "layout", "not drawn",
+                        f"a drawn layout for the GDS and LEF views, and {kind} has only its SPICE view so far")
+
+
+class WiredBlock(UndrawnBlock):
     """A block whose SPICE view instances its cells by role, as connections() lists them."""
 
     def connections(self) -> list[tuple[str, str, tuple[str, ...]]]:

@@ -19,6 +19,8 @@ sink.write_gds("sink.gds")
 open("sink.lef", "w").write(sink.lef())
 ```
 
+The body of a MOS primitive may be on its source's net, as here. The body tap row is then joined to the source track by a met2 strap past the row's end, and the port list names the net once. No other two terminals of a primitive may share a net.
+
 A value that breaks a rule raises `CellError`, which names the field, the value and the rule:
 
 ```
@@ -137,7 +139,7 @@ The capacitor's met4 top plate is the floating gate and the met3 bottom plate ha
 
 ## Blocks
 
-`CurrentReference` (current_reference) holds the PTAT core, the CTAT loop, the cascode bias and the start-up. Its bias lines are ports: pg (the I_P gate line), mcg (the M_C gate line) and pcb (the PMOS cascode bias). `DistributionTile` (distribution_tile) copies the sum of the two currents into four sinks and four sources. The summing copies, source_ip_fingers line fingers on pg and source_ic_fingers on mcg, feed a diode-connected 12/10 um NMOS through a PMOS cascode on pcb. The diode and the four sinks are one `MirrorArray` of equal units, and each sourcing output is the same pair of line copies without a cascode. On each line the summing copy and the four sources are repeated single-finger instances in the centred order ABCDE...EDCBA, so all five share one centroid. The tile decouples each line with MiM units of its own, pg, mcg and pcb to vdd and the NMOS line (sum) to vss. `BiasGenerator` (bias_generator) holds one reference and one tile. None of the three blocks has a layout yet.
+`CurrentReference` (current_reference) holds the PTAT core, the CTAT loop, the cascode bias and the start-up. Its bias lines are ports: pg (the I_P gate line), mcg (the M_C gate line) and pcb (the PMOS cascode bias). `DistributionTile` (distribution_tile) copies the sum of the two currents into four sinks and four sources. The summing copies, source_ip_fingers line fingers on pg and source_ic_fingers on mcg, feed a diode-connected 12/10 um NMOS through a PMOS cascode on pcb. The diode and the four sinks are one `MirrorArray` of equal units, and each sourcing output is the same pair of line copies without a cascode. On each line the summing copy and the four sources are repeated single-finger instances in the centred order ABCDE...EDCBA, so all five share one centroid. The tile decouples each line with MiM units of its own, pg, mcg and pcb to vdd and the NMOS line (sum) to vss. `BiasGenerator` (bias_generator) holds one reference and one tile. None of the three blocks has a layout yet, so each gives its SPICE view and refuses `write_gds` and `lef` with a `CellError`.
 
 | port | cells | function |
 |---|---|---|
