@@ -50,15 +50,18 @@ def check_net(cell: str, field: str, value) -> None:
 COUNT_WORDS = {2: "two", 3: "three", 4: "four"}
 
 
-def check_terminals(cell: str, owner, fields: tuple[str, ...]) -> None:
-    """Each terminal field names a net, and no two terminals of a primitive share one."""
+def check_terminals(cell: str, owner, fields: tuple[str, ...], tied: tuple[str, str] | None = None) -> None:
+    """Each terminal field names a net, and no two terminals of a primitive share one but the tied pair."""
     for field in fields:
         check_net(cell, field, getattr(owner, field))
     nets = [getattr(owner, field) for field in fields]
-    if len(set(nets)) != len(nets):
-        count = COUNT_WORDS.get(len(nets), str(len(nets)))
-        raise CellError(cell, "nets", tuple(nets),
-                        f"the {count} terminals of a primitive are distinct nets; tie them in a composite")
+    if tied is not None and getattr(owner, tied[0]) == getattr(owner, tied[1]):
+        nets.remove(getattr(owner, tied[1]))
+    if len({net.lower() for net in nets}) != len(nets):
+        count = COUNT_WORDS.get(len(fields), str(len(fields)))
+        allowed = f" ({tied[1]} may share the {tied[0]}'s net)" if tied else ""
+        raise CellError(cell, "nets", tuple(getattr(owner, field) for field in fields),
+                        f"the {count} terminals of a primitive are distinct nets{allowed}; tie others in a composite")
 
 
 def check_choice(cell: str, field: str, value, allowed) -> None:

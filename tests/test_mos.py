@@ -5,6 +5,7 @@ import pytest
 
 from rusticbias.catalog import signoff_cells
 from rusticbias.cell import CellError
+from rusticbias.checks import trace_net
 from rusticbias.primitives import Nfet, Pfet
 from rusticbias.tech import KitError
 
@@ -55,10 +56,38 @@ def test_unnamed_net(net):
     assert caught.value.field == "gate"
 
 
-def test_shared_terminal_net():
+@pytest.mark.parametrize("nets", [dict(gate="d"), dict(body="d"), dict(source="g"), dict(body="g"),
+                                  dict(drain="s"), dict(source="vss", body="VSS"), dict(gate="s", body="s")])
+def test_shared_terminal_net(nets):
     with pytest.raises(CellError) as caught:
-        Nfet(name="edge", w=0.42, l=0.15, gate="d")
+        Nfet(name="edge", w=0.42, l=0.15, **nets)
     assert caught.value.field == "nets"
+    assert "body may share the source's net" in caught.value.rule
+
+
+# BODY ON THE SOURCE NET
+
+
+@pytest.mark.parametrize("kind, net", [(Nfet, "vss"), (Pfet, "vdd")])
+def test_body_on_source_net(kind, net):
+    cell = kind(name="tied", w=2.0, l=1.0, fingers=4, drain="out", gate="bias", source=net, body=net)
+    assert cell.ports == ("out", "bias", net)
+    lines = cell.spice().splitlines()
+    assert lines[1] == f".subckt tied out bias {net}"
+    assert all(line.split()[4] == net for line in lines if line.startswith("XM"))
+    assert sorted(pin.net for pin in cell.layout.pins) == sorted(cell.ports)
+    assert f"PIN {net}" in cell.lef()
+
+
+@pytest.mark.parametrize("kind, w", [(Nfet, 2.0), (Pfet, 2.0), (Nfet, 27.04), (Pfet, 20.0)])
+def test_tied_body_taps_join_the_source(kind, w, tmp_path):
+    cell = kind(name="tied", w=w, l=0.5, fingers=4, source="s", body="s")
+    path = tmp_path / "tied.gds"
+    cell.write_gds(path)
+    source = trace_net(path, "s")
+    assert len(source.taps) == (2 if w > 13.56 else 1)
+    assert len(source.diffusions) == 3 and source.labels == ("s",)
+    assert trace_net(path, "d").taps == ()
 
 
 def test_unknown_kit():

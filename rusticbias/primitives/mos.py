@@ -234,7 +234,7 @@ class Mos(Cell):
         check_length(kind, "w", self.w, tech.rule("mos.min_w"))
         check_length(kind, "l", self.l, tech.rule("mos.min_l"))
         check_count(kind, "fingers", self.fingers, 1)
-        check_terminals(kind, self, ("drain", "gate", "source", "body"))
+        check_terminals(kind, self, ("drain", "gate", "source", "body"), tied=("source", "body"))
         check_finger_width(kind, "w", self.w, 1, self.polarity, tech, 1, 2)
 
     @property
@@ -243,7 +243,7 @@ class Mos(Cell):
 
     @property
     def ports(self) -> tuple[str, ...]:
-        return (self.drain, self.gate, self.source, self.body)
+        return tuple(dict.fromkeys((self.drain, self.gate, self.source, self.body)))
 
     def _diffusion_nets(self) -> list[str]:
         return [self.source if index % 2 == 0 else self.drain for index in range(self.fingers + 1)]
@@ -258,8 +258,11 @@ class Mos(Cell):
         tracks = draw_mos_row(layout, self.tech, self.polarity, self.w, self.l,
                               [self.gate] * self.fingers, self._diffusion_nets(), self.body,
                               track_order=[self.drain, self.source])
-        for net, yc in [(self.gate, tracks.gate[self.gate]), (self.drain, tracks.diffusion[self.drain]),
-                        (self.source, tracks.diffusion[self.source]), (self.body, tracks.body)]:
+        # A body on the source's net has its tap row joined to the source track by the row's met2 strap.
+        pins = {self.gate: tracks.gate[self.gate], self.drain: tracks.diffusion[self.drain],
+                self.source: tracks.diffusion[self.source]}
+        pins.setdefault(self.body, tracks.body)
+        for net, yc in pins.items():
             layout.pin(net, "met1", tracks.x0, yc - TRACK_HEIGHT / 2, tracks.x1, yc + TRACK_HEIGHT / 2)
         return layout
 
