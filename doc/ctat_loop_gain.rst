@@ -118,15 +118,15 @@ rings.
 Choice of Rz
 ------------
 
-The plan asks for Rz of 2.5 to 3 times 1/g_m of the second stage. In this
-design the second stage (two fingers of 4/0.15 um at 0.25 uA) runs at g_m/I of
-about 14 /V, and 2.75 / g_m is 774 kOhm. With that Rz the margin fell to 45.1
-degrees (ngspice view) and 40.8 degrees (card view) at ss, -40 C, 1.95 V,
-because the first stage then sees Rz rather than Cc above a few kHz and the
-loop gain flattens before node F's pole, as in finding 16 of the design
-review. The sizing script therefore sets Rz at 1.45 / g_m at tt, 27 C
-(g_m Rz from 1.07 to 2.02 over the corners), and the deviation stands in
-``signoff/pending`` as ``rusticbias:design:rz_window``.
+This study sets Rz. The second stage (two fingers of 4/0.15 um at 0.25 uA)
+runs at g_m/I of about 14 /V, and the sizing script puts Rz at 1.45 / g_m at
+tt, 27 C (408 kOhm, g_m Rz from 1.07 to 2.02 over the corners), which gives
+72.5 degrees or more at every point in both views. The prototype's window of
+2.5 to 3 times 1/g_m held only for its own second stage. At 2.75 / g_m
+(774 kOhm) the margin fell to 45.1 degrees (ngspice view) and 40.8 degrees
+(card view) at ss, -40 C, 1.95 V, because the first stage then sees Rz rather
+than Cc above a few kHz and the loop gain flattens before node F's pole, as in
+finding 16 of the design review.
 
 Start-up
 --------

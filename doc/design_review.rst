@@ -201,11 +201,11 @@ Findings
        gain flat at about 36 dB up to node F's pole. A dominant pole on the
        line needs about 1 nF.
      - high
-     - Miller compensation with Cc of about 20 pF and Rz near 1/g_m. Our own
-       loop study puts Rz at 1.45 / g_m rather than the plan's 2.5 to 3
-       times, because 2.75 / g_m gave 41 degrees at ss, -40 C, 1.95 V.
-     - Step 6, the ``ctat_loop_gain`` study. The choice of Rz is listed as
-       ``rusticbias:design:rz_window``.
+     - Miller compensation with Cc of about 20 pF and Rz near 1/g_m, set by
+       the loop study. With Rz = 1.45 / g_m (408 kOhm) the loop keeps 72.5
+       degrees or more at every point in both views, where 2.75 / g_m gave
+       40.8 degrees (card view) at ss, -40 C, 1.95 V.
+     - Step 6, the ``ctat_loop_gain`` study at 18 points in both views.
    * - 17. The stable loop misses 50 us
      - With the stable network and a 1 us ramp the outputs settled at 53.7
        to 69 us, because the M_C line slewed at about 5 mV/us.

@@ -56,7 +56,7 @@ CTAT path
   and the tile's M_C copies. M_C reaches F through a cascode on pcb. The
   Miller network from the M_C gate line to the first-stage output is Cc
   (eleven 30 by 30 um cap_mim_m3_1 units, about 20 pF) in series with Rz of
-  res_high_po, about 2.75 times 1/g_m of the second stage.
+  res_high_po, 1.45 times 1/g_m of the second stage (408 kOhm at tt, 27 C).
 
 Decoupling
   Two 23 by 23 um MiM units sit on each of pg, mcg and pcb to vdd, and on the
