@@ -97,3 +97,77 @@ def test_false_operating_point_fails():
     false_state = {"sink0": 0.883e-6, "source0": 1.27e-6}
     with pytest.raises(StateMismatch, match="source0"):
         states.check_state((SETTLED, SETTLED), (false_state, {"sink0": 1.0e-6, "source0": 1.0e-6}))
+
+
+# LIVE STATE
+LIVE = {"xdut.xreference.f": 0.7235, "xdut.xreference.e": 0.7241, "xdut.pg": 0.62}
+LOG = "Doing analysis at TEMP = 50.000000 and TNOM = 27.000000\nNo. of Data Rows : 1\n"
+SUPPLY = 6.94e-6
+
+
+def loop_of(difference):
+    return {**LIVE, "xdut.xreference.f": LIVE["xdut.xreference.e"] + difference}
+
+
+def test_live_state_passes():
+    live = states.check_live(LIVE, SUPPLY, SUPPLY, LOG)
+    assert live.loop == pytest.approx(-0.6e-3)
+    assert live.ceiling == pytest.approx(2 * SUPPLY)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_loop_just_inside_and_past_50_mV(sign):
+    states.check_live(loop_of(sign * 0.0499), SUPPLY, SUPPLY, LOG)
+    with pytest.raises(StateMismatch, match="V\\(F\\) - V\\(E\\)"):
+        states.check_live(loop_of(sign * 0.0501), SUPPLY, SUPPLY, LOG)
+
+
+def test_false_state_of_the_prototype_fails():
+    with pytest.raises(StateMismatch, match="-620 mV"):
+        states.check_live(loop_of(-0.62), SUPPLY, SUPPLY, LOG)
+
+
+@pytest.mark.parametrize("supply", [-1e-6, 0.0, math.nan, "7u", None])
+def test_supply_current_that_is_not_positive_fails(supply):
+    with pytest.raises(StateMismatch, match="supply current"):
+        states.check_live(LIVE, supply, SUPPLY, LOG)
+
+
+def test_supply_current_just_inside_and_past_its_ceiling():
+    states.check_live(LIVE, 2 * SUPPLY * 0.999, SUPPLY, LOG)
+    with pytest.raises(StateMismatch, match="outside 0 to 13.88 uA"):
+        states.check_live(LIVE, 2 * SUPPLY * 1.001, SUPPLY, LOG)
+
+
+@pytest.mark.parametrize("settled", [0.0, -SUPPLY, math.nan, None])
+def test_garbled_settled_supply_fails(settled):
+    with pytest.raises(StateMismatch, match="settled supply current"):
+        states.check_live(LIVE, SUPPLY, settled, LOG)
+
+
+@pytest.mark.parametrize("note", ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+                                  "Note: Starting true gmin stepping", "Note: Starting source stepping"])
+def test_log_with_a_fallback_fails(note):
+    with pytest.raises(StateMismatch, match="fell back on"):
+        states.check_live(LIVE, SUPPLY, SUPPLY, LOG + note + "\n")
+
+
+def test_missing_log_fails():
+    for log in ("", "  \n", None):
+        with pytest.raises(StateMismatch, match="no log"):
+            states.check_live(LIVE, SUPPLY, SUPPLY, log)
+
+
+def test_probe_names_of_schematic_extraction_and_layout():
+    for prefix in ("xdut.xreference.", "xdut.xreference_", "xdut."):
+        nodes = {f"{prefix}f": 0.70, f"{prefix}e": 0.71}
+        assert states.check_live(nodes, SUPPLY, SUPPLY, LOG).loop == pytest.approx(-0.01)
+
+
+def test_missing_or_doubled_probe_fails():
+    with pytest.raises(StateMismatch, match="node e is missing"):
+        states.check_live({"xdut.xreference.f": 0.7}, SUPPLY, SUPPLY, LOG)
+    with pytest.raises(StateMismatch, match="node f is named twice"):
+        states.check_live({**LIVE, "xdut.f": 0.7}, SUPPLY, SUPPLY, LOG)
+    with pytest.raises(StateMismatch, match="node f reads"):
+        states.check_live({**LIVE, "xdut.xreference.f": math.nan}, SUPPLY, SUPPLY, LOG)

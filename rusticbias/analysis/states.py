@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass
 
 STATE_LIMIT = 1e-3  # 0.1 % between an operating point and the settled transient
@@ -67,3 +68,60 @@ def check_state(voltages: tuple[dict[str, float], dict[str, float]],
                             f"{worst.relative * 100:.4g} % ({worst.state:.6g} against {worst.reference:.6g}), "
                             f"limit {limit * 100:g} %")
     return worst
+
+
+# LIVE STATE
+# Every false state found had F below E by 0.62 to 0.81 V.
+LOOP_LIMIT = 0.05        # V, largest |V(F) - V(E)| of a live block
+SUPPLY_CEILING = 2.0     # largest supply current over the settled one
+FALLBACK = re.compile(r"gmin stepping|source stepping", re.IGNORECASE)
+
+# Node names of F and E in the schematic (xreference.f), in a flat extraction (xreference_f) and in a layout that
+# labels them in its top cell (f).
+PROBES = {net: (f"xdut.xreference.{net}", f"xdut.xreference_{net}", f"xdut.{net}") for net in ("f", "e")}
+
+
+@dataclass(frozen=True)
+class LiveState:
+    loop: float    # V(F) - V(E)
+    supply: float  # A into the block's vdd pin
+    ceiling: float
+
+
+def probe(nodes: dict[str, float], net: str) -> float:
+    """The voltage of F or E under whichever of its names the netlist gives; exactly one must be present."""
+    found = [name for name in PROBES[net] if name in nodes]
+    if not found:
+        raise StateMismatch(f"node {net} is missing from the solved state (none of {', '.join(PROBES[net])})")
+    if len(found) > 1:
+        raise StateMismatch(f"node {net} is named twice in the solved state ({', '.join(found)})")
+    value = nodes[found[0]]
+    if not math.isfinite(value):
+        raise StateMismatch(f"node {net} reads {value!r}")
+    return value
+
+
+def check_live(nodes: dict[str, float], supply: float, settled_supply: float, log: str) -> LiveState:
+    """Raises StateMismatch unless a solved point is a live state of the block.
+
+    The supply current must be positive and below SUPPLY_CEILING times the settled supply current, because a
+    runaway of the copies also draws a positive current. A solve that fell back on gmin or source stepping has
+    dropped the settled state it started from, so it is refused even where it converged.
+    """
+    if not (isinstance(settled_supply, (int, float)) and math.isfinite(settled_supply) and settled_supply > 0):
+        raise StateMismatch(f"the settled supply current {settled_supply!r} is not a positive current")
+    if not isinstance(log, str) or not log.strip():
+        raise StateMismatch("the solve left no log to read")
+    fallback = FALLBACK.search(log)
+    if fallback:
+        raise StateMismatch(f"the solve fell back on {fallback.group(0).lower()}")
+    loop = probe(nodes, "f") - probe(nodes, "e")
+    if not abs(loop) <= LOOP_LIMIT:
+        raise StateMismatch(f"V(F) - V(E) is {loop * 1e3:.4g} mV, outside +/-{LOOP_LIMIT * 1e3:g} mV")
+    ceiling = SUPPLY_CEILING * settled_supply
+    if not (isinstance(supply, (int, float)) and math.isfinite(supply)):
+        raise StateMismatch(f"the supply current {supply!r} is not a number")
+    if not 0.0 < supply < ceiling:
+        raise StateMismatch(f"the supply current is {supply * 1e6:.4g} uA, outside 0 to {ceiling * 1e6:.4g} uA "
+                            f"({SUPPLY_CEILING:g} times the settled {settled_supply * 1e6:.4g} uA)")
+    return LiveState(loop, supply, ceiling)
