@@ -24,8 +24,6 @@ def test_card_factor_follows_the_sheet_resistance():
 def test_garbled_temperature_fails(temp):
     with pytest.raises(card.CardError, match="temperature"):
         card.card_factor(temp, 2000)
-    with pytest.raises(card.CardError, match="temperature"):
-        card.card_wrapper(temp)
 
 
 @pytest.mark.parametrize("sheet", [0, -2000, "2k", float("inf")])
@@ -51,18 +49,18 @@ def test_changed_kit_card_fails(tmp_path, monkeypatch):
     (tmp_path / "continuous" / "models_resistors.spice").write_text(changed)
     monkeypatch.setattr(card, "model_library", lambda: tmp_path / "sky130.lib.spice")
     with pytest.raises(card.CardError, match="rescap.* is missing"):
-        card.card_wrapper(27)
+        card.card_wrapper()
 
     (tmp_path / "rescap").mkdir()
     name = "sky130_fd_pr__model__res.model.spice"
     (tmp_path / "rescap" / name).write_text((kit / "rescap" / name).read_text())
     with pytest.raises(card.CardError, match="resbody card"):
-        card.card_wrapper(27)
+        card.card_wrapper()
 
 
 # WRAPPER TEXT
 def test_wrapper_redefines_every_width():
-    text = card.card_wrapper(125)
+    text = card.card_wrapper()
     for width in card.WIDTHS:
         name = card.width_name(width)
         assert f".subckt {name} r0 r1 sub mult=1 l=1" in text
@@ -75,12 +73,12 @@ def test_wrapper_redefines_every_width():
 @pytest.mark.parametrize("width", [0.5, 1.4, "0p35", None])
 def test_unknown_width_fails(width):
     with pytest.raises(card.CardError, match="no width subcircuit"):
-        card.card_wrapper(27, widths=(0.35, width))
+        card.card_wrapper(widths=(0.35, width))
 
 
 def test_empty_widths_fail():
     with pytest.raises(card.CardError, match="no widths"):
-        card.card_wrapper(27, widths=())
+        card.card_wrapper(widths=())
 
 
 # COMPARISON
@@ -105,7 +103,7 @@ def test_comparison_catches_a_flipped_tc1():
 
 def test_comparison_limit_both_sides():
     exact = readings(lambda temp: card.card_factor(temp, 2000))
-    for scale, passes in ((1.0049, True), (1.0051, False), (0.9951, True), (0.9949, False)):
+    for scale, passes in ((1.0009, True), (1.0011, False), (0.9991, True), (0.9989, False)):
         shifted = {**exact, -40.0: exact[-40.0] * scale}
         if passes:
             card.compare_card(shifted, 2000)
@@ -135,7 +133,7 @@ def test_plain_runs_read_flat_and_the_wrapper_follows_the_card(cases, tmp_path):
         decks[f"plain_{label}"] = f"res_xhigh_po plain at {temp:g} C\n{header(corner)}{body}"
         decks[f"card_{label}"] = f"res_xhigh_po card view at {temp:g} C\n{card.card_header(corner)}{body}"
     # ngspice keeps the first definition of a subcircuit, so a wrapper after the kit's includes does nothing.
-    decks["card_after_header"] = f"wrapper after the header\n{header(Corner('tt', 125))}{card.card_wrapper(125)}{body}"
+    decks["card_after_header"] = f"wrapper after the header\n{header(Corner('tt', 125))}{card.card_wrapper()}{body}"
     outputs = run_all(decks, tmp_path, workers=3)
     measured = {name: spice.figure(output, "resistance") for name, output in outputs.items()}
 
@@ -153,3 +151,16 @@ def test_plain_runs_read_flat_and_the_wrapper_follows_the_card(cases, tmp_path):
         card.compare_card(plain, card.sheet_resistance("tt"))
 
     assert measured["card_after_header"] == pytest.approx(plain[125.0], rel=1e-4)
+
+
+def test_wrapper_follows_a_temperature_set_inside_the_run(cases, tmp_path):
+    resistor = (cases / "xhigh_0p35_l50_body.spice").read_text().split(".control")[0]
+    steps = "".join(f"option temp={temp:g}\nop\nlet {name} = -0.05 / i(Vxhigh)\nprint {name}\n"
+                    for name, temp in (("room", 27), ("hot", 125), ("cold", -40)))
+    deck = f"card view, one run\n{card.card_header(Corner('tt', 27))}{resistor}.control\n{steps}.endc\n.end\n"
+    output = run_all({"steps": deck}, tmp_path, workers=1)["steps"]
+    readings = {temp: spice.figure(output, name) for name, temp in (("room", 27.0), ("hot", 125.0), ("cold", -40.0))}
+    result = card.compare_card(readings, card.sheet_resistance("tt"))
+    for temp in (-40.0, 125.0):
+        measured, expected = result[temp]
+        assert measured == pytest.approx(expected, rel=1e-3)
