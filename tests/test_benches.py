@@ -150,9 +150,10 @@ def test_holds_must_match_the_supplies(cases, tmp_path):
 
 def test_read_operating_point(cases, tmp_path):
     shutil.copy(cases / "bench_final.ic", tmp_path / "operating.ic")
-    nodes, currents = benches.read_operating_point(tmp_path, (cases / "bench_op.out").read_text())
-    assert currents["isnk3"] == 1.007e-6
-    assert nodes["vdd"] == 1.95
+    solved = benches.read_operating_point(tmp_path, (cases / "bench_op.out").read_text())
+    assert solved.currents["isnk3"] == 1.007e-6
+    assert solved.nodes["vdd"] == 1.95
+    assert solved.pin == 7.512e-6
 
 
 def test_garbled_operating_point_fails(cases, tmp_path):
@@ -333,6 +334,13 @@ def test_planted_false_state_fails(slow_cold):
     setup = slow_cold[0]
     settled = benches.read_transient(setup.folder / "settle", (1.2,))
     core_off = {**settled.nodes, "xdut.pg": 1.2, "xdut.mcg": 1.2, "xdut.pcb": 1.2, "xdut.xreference.ng": 0.0}
-    nodes, currents = benches.operating_point(setup, "planted", 1.2, core_off, control="optran 0 0 0 100n 10u 0\n")
+    planted = benches.operating_point(setup, "planted", 1.2, core_off, control="optran 0 0 0 100n 10u 0\n")
     with pytest.raises(BenchError, match="differs from the settled transient"):
-        benches.compare(nodes, currents, settled, "planted state")
+        benches.compare(planted.nodes, planted.currents, settled, "planted state")
+
+
+def test_operating_point_without_the_pin_current_fails(cases, tmp_path):
+    shutil.copy(cases / "bench_final.ic", tmp_path / "operating.ic")
+    output = (cases / "bench_op.out").read_text().replace("pin_a = 7.512000e-06\n", "")
+    with pytest.raises(BenchError, match="no supply pin current"):
+        benches.read_operating_point(tmp_path, output)

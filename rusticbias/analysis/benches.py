@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import resource
 import sys
@@ -8,8 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from ..spice import SimulationError, figures, run_deck
+from .card import CardError
 from .post import OUTPUTS
-from .states import CURRENT_FLOOR, Difference, StateMismatch, check_state
+from .states import CURRENT_FLOOR, Difference, StateMismatch, check_live, check_state
 from .studies import StudyError, nodeset, read_nodes
 from .waves import WaveError, Waves, read_wrdata
 
@@ -33,11 +35,20 @@ TOP = 1.95                  # V
 # 0.004 % of its operating points.
 BINDING = ("sensitivity_pct_per_v", 1.2)
 STRETCH = ("sensitivity_1v0_pct_per_v", 1.0)
-LOAD = "\n".join(
-    ["Xdut vdd 0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc3 bias_generator",
-     "* sinks held at 0.6 V from ground, sources at vdd - 0.6 V from vdd"]
-    + [f"V{name[1:]} {name} 0 0.6" for name in OUTPUTS if name.startswith("isnk")]
-    + [f"V{name[1:]} vdd {name} 0.6" for name in OUTPUTS if name.startswith("isrc")]) + "\n"
+CELL = "bias_generator"
+
+
+def load(cell: str = CELL) -> str:
+    """The block between vdd and ground with its outputs held, and a 0 V source that reads its supply pin."""
+    return "\n".join(
+        [f"Xdut vdd_pin 0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc3 {cell}",
+         "Vpin vdd vdd_pin 0",
+         "* sinks held at 0.6 V from ground, sources at vdd - 0.6 V from vdd"]
+        + [f"V{name[1:]} {name} 0 0.6" for name in OUTPUTS if name.startswith("isnk")]
+        + [f"V{name[1:]} vdd {name} 0.6" for name in OUTPUTS if name.startswith("isrc")]) + "\n"
+
+
+LOAD = load()
 
 
 class BenchError(RuntimeError):
@@ -76,8 +87,13 @@ def setup_from(environ=None) -> Setup:
     return Setup(paths["SIGNOFF_DIR"], paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"], vdd)
 
 
-def includes(setup: Setup) -> str:
-    return f".include {setup.header}\n.include {setup.netlist}\n"
+def includes(setup: Setup, netlist: Path | None = None) -> str:
+    return f".include {setup.header}\n.include {netlist or setup.netlist}\n"
+
+
+def temperature_line(temp: float | None) -> str:
+    """A control line that moves the run to temp, or nothing to keep the header's .temp."""
+    return "" if temp is None else f"option temp={temp:g}\n"
 
 
 # TRANSIENTS
@@ -111,7 +127,8 @@ def stair_ends(window: float, holds) -> tuple[float, ...]:
     return tuple(ends)
 
 
-def transient_deck(setup: Setup, supplies, window: float = WINDOW, holds=None) -> str:
+def transient_deck(setup: Setup, supplies, window: float = WINDOW, holds=None, temp: float | None = None,
+                   netlist: Path | None = None, cell: str = CELL) -> str:
     """Start-up from a 1 us supply ramp to the first supply, then a 1 us step to each next supply and a hold."""
     ends = stair_ends(window, holds_for(supplies) if holds is None else holds)
     corners = [(0.0, 0.0), (RAMP, supplies[0])]
@@ -120,10 +137,10 @@ def transient_deck(setup: Setup, supplies, window: float = WINDOW, holds=None) -
     wave = " ".join(f"{time:.9g} {level:.6g}" for time, level in corners)
     currents = " ".join(f"i(v{name[1:]})" for name in OUTPUTS)
     return ("* bias generator, start-up and held supply steps, Gear integration\n"
-            + includes(setup)
-            + f"Vdd vdd 0 PWL({wave})\n" + LOAD
+            + includes(setup, netlist)
+            + f"Vdd vdd 0 PWL({wave})\n" + load(cell)
             + ".option method=gear maxord=2 reltol=1e-4\n"
-            + f".control\ntran {STEP:g} {ends[-1]:.9g} 0 {STEP:g}\nwrnodev final.ic\n"
+            + f".control\n{temperature_line(temp)}tran {STEP:g} {ends[-1]:.9g} 0 {STEP:g}\nwrnodev final.ic\n"
             + f"wrdata outputs.dat {currents}\n.endc\n.end\n")
 
 
@@ -139,9 +156,10 @@ def read_transient(folder: Path, supplies, window: float = WINDOW, holds=None) -
     return Transient(tuple(supplies), ends, waves, read_nodes(folder / "final.ic"))
 
 
-def run_transient(setup: Setup, name: str, supplies, window: float = WINDOW, holds=None) -> Transient:
+def run_transient(setup: Setup, name: str, supplies, window: float = WINDOW, holds=None, temp: float | None = None,
+                  netlist: Path | None = None, cell: str = CELL) -> Transient:
     holds = holds_for(supplies) if holds is None else tuple(holds)
-    run_deck(transient_deck(setup, supplies, window, holds), setup.folder / name)
+    run_deck(transient_deck(setup, supplies, window, holds, temp, netlist, cell), setup.folder / name)
     return read_transient(setup.folder / name, supplies, window, holds)
 
 
@@ -178,30 +196,46 @@ def compare(nodes: dict[str, float], currents: dict[str, float], settled: Transi
 
 
 # OPERATING POINT
-def operating_point_deck(setup: Setup, supply: float, control: str = "") -> str:
+@dataclass(frozen=True)
+class Solved:
+    """An operating point of the block with its outputs held."""
+
+    nodes: dict[str, float]
+    currents: dict[str, float]  # A out of each output pin in its intended direction
+    pin: float                  # A into the block's vdd pin
+    log: str                    # what ngspice printed while solving
+
+
+def operating_point_deck(setup: Setup, supply: float, control: str = "", temp: float | None = None,
+                         netlist: Path | None = None, cell: str = CELL) -> str:
     lets = "".join(f"let {name}_a = -i(v{name[1:]})\nprint {name}_a\n" for name in OUTPUTS)
     return ("* bias generator, operating point from a settled start-up\n"
-            + includes(setup) + ".include nodeset.spice\n"
-            + f"Vdd vdd 0 {supply:g}\n" + LOAD
+            + includes(setup, netlist) + ".include nodeset.spice\n"
+            + f"Vdd vdd 0 {supply:g}\n" + load(cell)
             + ".option reltol=1e-4\n"
-            + f".control\n{control}op\nwrnodev operating.ic\n{lets}.endc\n.end\n")
+            + f".control\n{temperature_line(temp)}{control}op\nwrnodev operating.ic\n{lets}"
+            + "let pin_a = i(vpin)\nprint pin_a\n.endc\n.end\n")
 
 
-def read_operating_point(folder: Path, output: str) -> tuple[dict[str, float], dict[str, float]]:
+def read_operating_point(folder: Path, output: str) -> Solved:
     printed = figures(output)
     missing = [name for name in OUTPUTS if f"{name}_a" not in printed]
     if missing:
         raise BenchError(f"the operating point printed no current for {', '.join(missing)}")
-    return read_nodes(folder / "operating.ic"), {name: printed[f"{name}_a"] for name in OUTPUTS}
+    if "pin_a" not in printed:
+        raise BenchError("the operating point printed no supply pin current")
+    return Solved(read_nodes(folder / "operating.ic"), {name: printed[f"{name}_a"] for name in OUTPUTS},
+                  printed["pin_a"], output)
 
 
-def operating_point(setup: Setup, name: str, supply: float, state: dict[str, float],
-                    control: str = "") -> tuple[dict[str, float], dict[str, float]]:
-    """Node voltages and output currents of an operating point that starts from state as .nodeset."""
+def operating_point(setup: Setup, name: str, supply: float, state: dict[str, float], control: str = "",
+                    temp: float | None = None, netlist: Path | None = None, cell: str = CELL) -> Solved:
+    """Node voltages and currents of an operating point that starts from state as .nodeset."""
     folder = setup.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "nodeset.spice").write_text(nodeset(state))
-    return read_operating_point(folder, run_deck(operating_point_deck(setup, supply, control), folder))
+    deck = operating_point_deck(setup, supply, control, temp, netlist, cell)
+    return read_operating_point(folder, run_deck(deck, folder))
 
 
 # BENCHES
@@ -209,8 +243,35 @@ def dc_currents(setup: Setup) -> tuple[dict[str, float], Difference]:
     """Each output at the operating point, and its largest difference from a settled start-up at the same point."""
     settled = run_transient(setup, "settle", (setup.vdd,))
     stair_currents(settled)
-    nodes, currents = operating_point(setup, "op", setup.vdd, settled.nodes)
-    return currents, compare(nodes, currents, settled, f"operating point at {setup.vdd:g} V")
+    solved = operating_point(setup, "op", setup.vdd, settled.nodes)
+    return solved.currents, compare(solved.nodes, solved.currents, settled, f"operating point at {setup.vdd:g} V")
+
+
+def core_current(pin: float, currents: dict[str, float]) -> float:
+    """The supply pin current less the four sourced currents, in A."""
+    sources = [name for name in OUTPUTS if name.startswith("isrc")]
+    values = [pin] + [currents.get(name, math.nan) for name in sources]
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+               for value in values):
+        raise BenchError(f"the supply pin and the sources read {values!r}, not four currents and a supply")
+    core = pin - sum(currents[name] for name in sources)
+    if not core > 0.0:
+        raise BenchError(f"the supply pin carries {pin * 1e6:.4g} uA, no more than the sources "
+                         f"({sum(currents[name] for name in sources) * 1e6:.4g} uA)")
+    return core
+
+
+def supply_figure(setup: Setup) -> tuple[float, Solved]:
+    """Core current of the block at the settled operating point, held to the settled state and the live checks."""
+    settled = run_transient(setup, "settle", (setup.vdd,))
+    stair_currents(settled)
+    solved = operating_point(setup, "op", setup.vdd, settled.nodes)
+    compare(solved.nodes, solved.currents, settled, f"operating point at {setup.vdd:g} V")
+    try:
+        check_live(solved.nodes, solved.pin, solved.pin, solved.log)
+    except StateMismatch as error:
+        raise BenchError(f"operating point at {setup.vdd:g} V: {error}") from error
+    return core_current(solved.pin, solved.currents), solved
 
 
 def line_figure(supplies, current, first: float, top: float = TOP, nominal: float = NOMINAL) -> float:
@@ -258,11 +319,28 @@ def line_figures(setup: Setup) -> tuple[dict[str, float], dict[str, float] | Non
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m rusticbias.analysis.benches")
-    parser.add_argument("bench", choices=("dc", "line"))
+    parser.add_argument("bench", choices=("dc", "line", "supply", "tempco", "tempco_card", "crosscheck"))
     arguments = parser.parse_args(argv)
+    single = []
     try:
         setup = setup_from()
-        if arguments.bench == "dc":
+        if arguments.bench in ("tempco", "tempco_card"):
+            from .tempco import describe, tempco_figures
+            drift, points = tempco_figures(setup, card=arguments.bench == "tempco_card")
+            for line in describe(points):
+                print(f"{arguments.bench}: {line}", file=sys.stderr)
+            rows = [("deviation_pct", {name: value for name, (value, _) in drift.items()}, 1.0)]
+        elif arguments.bench == "crosscheck":
+            from .crosscheck import crosscheck_figures
+            rows = [("difference_pct", crosscheck_figures(setup), 1.0)]
+        elif arguments.bench == "supply":
+            core, solved = supply_figure(setup)
+            print(f"supply: pin {solved.pin * 1e6:.4f} uA, sources "
+                  f"{sum(solved.currents[name] for name in OUTPUTS if name.startswith('isrc')) * 1e6:.4f} uA",
+                  file=sys.stderr)
+            rows = []
+            single = [("core_ua", core * 1e6)]
+        elif arguments.bench == "dc":
             currents, worst = dc_currents(setup)
             print(f"dc: the operating point differs from the settled start-up by {worst.relative * 100:.2g} % "
                   f"at most ({worst.name})", file=sys.stderr)
@@ -274,7 +352,7 @@ def main(argv: list[str] | None = None) -> int:
                 print(f"line: {STRETCH[0]} not measured: {problem}", file=sys.stderr)
             else:
                 rows.append((STRETCH[0], stretch, 1.0))
-    except (BenchError, SimulationError, StudyError, WaveError) as error:
+    except (BenchError, CardError, SimulationError, StudyError, WaveError) as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 2
     finally:
@@ -284,6 +362,8 @@ def main(argv: list[str] | None = None) -> int:
         for name in OUTPUTS:
             print(f"* {name}")
             print(f"{figure} = {values[name] * scale:.6g}")
+    for figure, value in single:
+        print(f"{figure} = {value:.6g}")
     return 0
 
 
