@@ -36,6 +36,16 @@ def test_pnp_collector_is_vss(reference):
     assert pnp[1][1] == "vss" and pnp[1][-1] == "sky130_fd_pr__pnp_05v5_W0p68L0p68"
 
 
+def test_miller_network_keeps_the_bottom_plate_on_mcg(reference):
+    # o1, Rz, z, Cc, mcg: the MiM's met3 bottom plate (its second port) must be the second-stage output.
+    cc = instance(reference, "cc")
+    assert cc[1:3] == ["z", "mcg"]
+    capacitor = subcircuits(reference.spice())[cc[-1]]
+    assert capacitor[0] == ["top", "bottom"]
+    assert all(words[1:3] == ["top", "bottom"] for words in capacitor[1:])
+    assert instance(reference, "rz")[1:3] == ["z", "o1"]
+
+
 @pytest.mark.parametrize("instance_name, model", [("rp", "res_high_po"), ("rz", "res_high_po"),
                                                    ("rc", "res_xhigh_po")])
 def test_resistor_types(reference, instance_name, model):
