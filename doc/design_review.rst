@@ -41,10 +41,12 @@ Findings
        so only I_C differs between the views. The weights and inversion level
        are chosen to hold +/-8 % in both views.
      - The sizing script prints the drift in both views, and
-       ``tests/test_card.py`` holds the card wrapper's resistance at -40 and
-       125 C against a hand calculation. The bench ``tempco_card`` and the
-       stretch row ``temperature_drift_card`` come with the block's benches,
-       pending as ``rusticbias:stretch:temperature_drift_card``.
+       ``tests/test_card.py`` holds the card wrapper's resistance ratios at
+       -40 and 125 C to the kit card within 0.1 %, also with the temperature
+       moved inside one run. Step 7, the benches ``tempco`` (row
+       ``temperature_drift``, worst 7.28 %) and ``tempco_card`` (stretch row
+       ``temperature_drift_card``, worst 7.48 %) on the schematic at every
+       corner and supply (``doc/benches.rst``).
    * - 2. Mismatch constants
      - The kit gives A_VT = 3.36 mV um (nfet_01v8) and 5.86 mV um
        (pfet_01v8), not 4, and gm/I at 1 uA and -40 C is 21 to 23 /V, not 15.
@@ -282,7 +284,10 @@ Findings
        ``tests/test_benches.py`` shows that a planted state fails the check.
        In this design a plain operating point found the settled state at all
        27 points, so the planted state is a transient cut short, not one of
-       the prototype's false solutions (``doc/benches.rst``).
+       the prototype's false solutions (``doc/benches.rst``). Step 7, the
+       ``supply`` and ``crosscheck`` benches start from settled start-ups,
+       and ``supply`` also holds its point to the live-state checks of
+       finding 29.
    * - 26. A seed set in .spiceinit does not repeat
      - ``set rndseed`` in .spiceinit drew different sinks on two runs.
      - low
@@ -290,3 +295,60 @@ Findings
      - The corner header of ``rusticbias.analysis.corners`` writes
        ``.option seed=1``. No mismatch study of our own exists yet, so the
        repeat-run check waits for one.
+   * - 27. The CI budget does not close after extraction
+     - A start-up transient costs about 12 CPU-seconds. Two start-up faults
+       repeating all 54 transients, and a mismatch row starting each of its
+       360 samples from a start-up, reach about 60 minutes on 2 cores before
+       extraction slows anything.
+     - high
+     - Swept and sampled points are operating points held to the live-state
+       checks, with a start-up only where they fail. The start-up faults gate
+       on rows of our own at ss, -40 C, 1.2 V alone.
+     - Step 7, the ``tempco`` and ``tempco_card`` benches (one start-up and
+       eight operating points a run, about 15 CPU-seconds), the rows
+       ``startup_settling_cold`` and ``startup_on_cold`` that the faults
+       ``startup_injector_shrunk`` and ``startup_net_open`` gate on, and
+       ``.ci/run`` timed on 2 cores in every closing note.
+   * - 28. Cc's bottom plate must stay on the M_C line
+     - Cc's met3 bottom plate carries 0.1 to 0.4 pF to the layers below. On
+       z or o1 it moves the remaining pole from about 3.9 MHz to 0.8 MHz and
+       costs 11 to 19 degrees.
+     - high
+     - The Miller network keeps the order o1, Rz, z, Cc, mcg with the bottom
+       plate on mcg. The loop's stability becomes a row of our own on the
+       extracted block.
+     - ``tests/test_reference.py::test_miller_network_keeps_the_bottom_plate_on_mcg``.
+       The row on the extracted block comes with step 12 and is pending as
+       ``rusticbias:spec:loop_stability``.
+   * - 29. Swept and sampled points can fall into a false state
+     - A temperature sweep, an output sweep or a mismatch sample is solved
+       away from the settled state, and a DC sweep of the block fell back on
+       gmin stepping, which drops the initial guess.
+     - medium
+     - Every solved point passes the live-state checks (|V(F) - V(E)| within
+       50 mV, a supply current above zero and below twice the settled one,
+       no gmin or source stepping) or is solved again from its own start-up,
+       and the bench fails if it still does not pass.
+     - Step 7, ``rusticbias.analysis.states.check_live`` with its cases in
+       ``tests/test_states.py``, and ``tests/test_tempco.py``, where a false
+       state planted at a swept temperature fails the check, one that
+       persists fails the bench, and the swept points at -40 and 125 C agree
+       with their own start-ups within 0.1 %.
+   * - 30. The capacitors do not fit the planned outline
+     - About 19000 um2 of MiM cannot sit over a block of 14400 um2.
+     - medium
+     - The outline follows the arrays and the capacitors (about 40000 to
+       50000 um2 with the 32-finger core), with Cc over the core's and the
+       loop's arrays.
+     - The area figure of ``bias_generator`` once its layout exists, pending
+       as ``rusticbias:stretch:area``.
+   * - 31. Masters and copies split across the block
+     - An offset of 1 mV between a master in the reference and its copy in
+       the tile moves the copy by about 2.8 % at 27 C and 2.1 % at 125 C,
+       which the sign-off cannot see.
+     - medium
+     - The layout is organised by matching, with every PMOS on pg and mcg in
+       one line array, common-centroid on each line.
+     - The centroid check of the library on the built line array and the
+       drift row after extraction, with steps 9 to 12, pending as
+       ``rusticbias:cell:line_array`` and ``rusticbias:cell:BiasGenerator``.

@@ -150,7 +150,7 @@ The capacitor's met4 top plate is the floating gate and the met3 bottom plate ha
 
 The tile refuses a sink shorter than 6 um or smaller than 120 um2, a PMOS copy of another W or L than the line's, an odd finger count on a line, and sources of less than 320 um2 over both lines. The generator refuses a tile whose sizes differ from its reference's. The weights and line sizes are read from rusticbias/blocks/reference_sizes.toml.
 
-The sign-off judges `bias_generator` at schematic level until its layout is drawn (`layout = ""` in signoff/bias_generator.toml), so each of its rows has a schematic item, ROW/schematic. The bench benches/startup.sp ramps vdd in 1 us or 1 ms and runs 200 us more with Gear integration, sinks held at 0.6 V and sources at vdd - 0.6 V from vdd (a source held from ground would feed the block through its junctions while vdd is low). `python -m rusticbias.analysis.post startup` then prints, for every output, settle_us (the time from the ramp's end until the output stays above 90 % of its final value), final_ua and ripple_pct (peak-to-peak over the last 50 us over the final value). The project's own row startup_ripple holds ripple_pct at 1 % or less, because an output that rings about its final value can pass the 90 % rule. An output that never came up prints 1e9 for its settling time and ripple, so every start-up row fails with it. The faults startup_net_open (the injectors drain into a net of their own) and startup_injector_shrunk (both injectors 0.42/19 um) are caught by startup_on and startup_settling.
+The sign-off judges `bias_generator` at schematic level until its layout is drawn (`layout = ""` in signoff/bias_generator.toml), so each of its rows has a schematic item, ROW/schematic. The bench benches/startup.sp ramps vdd in 1 us or 1 ms and runs 200 us more with Gear integration, sinks held at 0.6 V and sources at vdd - 0.6 V from vdd (a source held from ground would feed the block through its junctions while vdd is low). `python -m rusticbias.analysis.post startup` then prints, for every output, settle_us (the time from the ramp's end until the output stays above 90 % of its final value), final_ua and ripple_pct (peak-to-peak over the last 50 us over the final value). The project's own row startup_ripple holds ripple_pct at 1 % or less, because an output that rings about its final value can pass the 90 % rule. An output that never came up prints 1e9 for its settling time and ripple, so every start-up row fails with it. The faults startup_net_open (the injectors drain into a net of their own) and startup_injector_shrunk (both injectors 0.42/19 um) are caught by the project's rows startup_on_cold and startup_settling_cold, which hold startup_on and startup_settling at ss, -40 C, 1.2 V alone, so that each fault repeats two start-ups rather than 54. The fault rp_halved (R_P built from half its segments) is caught twice, by hand_deck_agreement and by temperature_drift.
 
 ### Sizing and studies
 
@@ -165,7 +165,16 @@ The sign-off judges `bias_generator` at schematic level until its layout is draw
 | loop | the CTAT loop's gain by Tian's double injection at node F, and a 10 mV supply step, at 18 points in both views | doc/ctat_loop_gain.rst |
 | nominal | the sizing script's hand prediction against the schematic at tt, 27 C, 1.8 V, and the saturation margins at ss, -40 C, 1.2 V | doc/sizing.rst |
 
-Every operating point and AC run of the studies starts from the settled state of a start-up transient at the same corner, temperature and supply, and fails when it leaves that state by more than 0.1 %, because the block has false DC solutions. The sign-off benches dc and line of the bias generator (`python -m rusticbias.analysis.benches dc|line`, command benches) follow the same rule: dc solves its operating point from the settled state as .nodeset, and line steps the supply by 50 mV inside one transient that begins with the start-up. doc/benches.rst gives the method and the figures. The card view (`rusticbias.analysis.card.card_header`) puts the model card's tc1 and tc2 on every res_xhigh_po body, which ngspice 45 drops. Its subcircuits must come before the kit's includes, because ngspice keeps the first definition of a subcircuit.
+Every operating point and AC run of the studies starts from the settled state of a start-up transient at the same corner, temperature and supply, and fails when it leaves that state by more than 0.1 %, because the block has false DC solutions. The sign-off benches dc and line of the bias generator (`python -m rusticbias.analysis.benches dc|line`, command benches) follow the same rule: dc solves its operating point from the settled state as .nodeset, and line steps the supply by 50 mV inside one transient that begins with the start-up. The command benches tempco, tempco_card, supply and crosscheck (`python -m rusticbias.analysis.benches BENCH`) complete the rows that a schematic can be held to:
+
+| bench | figure | method |
+|---|---|---|
+| tempco | deviation_pct | a settled start-up at 27 C, then operating points at 50, 75, 100 and 125 C and at 0, -15 and -40 C, each solved from the point before it as .nodeset |
+| tempco_card | deviation_pct | the same, with the card view of res_xhigh_po |
+| supply | core_ua | the supply pin current less the four sourced currents, at the settled operating point |
+| crosscheck | difference_pct | settled start-ups of the netlist under test and of the hand-written deck tests/cases/bias_generator_hand.spice |
+
+Every swept point must pass the live-state checks of `rusticbias.analysis.states.check_live`: |V(F) - V(E)| within 50 mV, a supply current above zero and below twice the settled one, and no gmin or source stepping in its log. A point that fails is solved again from a start-up transient of its own, and the bench exits non-zero if it still fails. doc/benches.rst gives the method and the figures. The card view (`rusticbias.analysis.card.card_header`) puts the model card's tc1 and tc2 on every res_xhigh_po body, which ngspice 45 drops. Its factor reads ngspice's `temper`, so it also follows a temperature set inside a run. Its subcircuits must come before the kit's includes, because ngspice keeps the first definition of a subcircuit.
 
 ## Guard rings and well ties
 
