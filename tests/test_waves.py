@@ -81,6 +81,18 @@ def test_garbled_files_fail(cases, case, message):
         waves.read_wrdata(cases / case)
 
 
+def test_falling_scale_of_a_downward_sweep(cases, tmp_path):
+    rows = (cases / "wrdata_pairs.dat").read_text().splitlines()
+    falling = tmp_path / "falling.dat"
+    falling.write_text("\n".join(reversed(rows)) + "\n")
+    data = waves.read_wrdata(falling, names=["v(a)", "i(vload)"], rising=False)
+    assert list(data.scale) == [2e-6, 1e-6, 0.0]
+    with pytest.raises(WaveError, match="does not decrease at point 1"):
+        waves.read_wrdata(cases / "wrdata_pairs.dat", rising=False)
+    with pytest.raises(WaveError, match="does not decrease at point 1 \\(0 to 2e-06\\)"):
+        waves.read_wrdata(cases / "wrdata_backwards.dat", rising=False)
+
+
 def test_wrong_name_count_fails(cases):
     with pytest.raises(WaveError, match="2 vectors, 1 names"):
         waves.read_wrdata(cases / "wrdata_pairs.dat", names=["v(a)"])

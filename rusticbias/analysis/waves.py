@@ -84,12 +84,14 @@ def _header_layout(header: list[str], columns: int, complex_values: bool | None,
     return found[0]
 
 
-def read_wrdata(path: Path, names: list[str] | None = None, complex_values: bool | None = None) -> Waves:
+def read_wrdata(path: Path, names: list[str] | None = None, complex_values: bool | None = None,
+                rising: bool = True) -> Waves:
     """Vectors of an ngspice wrdata file, by name.
 
     Without wr_vecnames the file holds one (scale, value) pair per vector, or (scale, real, imaginary) for complex
     data, and complex_values must say which. With wr_vecnames the header names the vectors and shows the layout,
-    wr_singlescale included.
+    wr_singlescale included. A DC sweep that steps its source downwards writes a falling scale, which is read
+    with rising=False.
     """
     path = Path(path)
     if not path.is_file():
@@ -140,7 +142,7 @@ def read_wrdata(path: Path, names: list[str] | None = None, complex_values: bool
     for column in layout.scales[1:]:
         if not np.array_equal(data[:, column], scale):
             raise WaveError(f"{path}: column {column + 1} should repeat the scale and does not")
-    _check_scale(scale, str(path))
+    _check_scale(scale, str(path), rising)
 
     values = {}
     for name, start in zip(layout.names, layout.starts):
@@ -150,11 +152,11 @@ def read_wrdata(path: Path, names: list[str] | None = None, complex_values: bool
 
 # CHECKS
 
-def _check_scale(scale: np.ndarray, what: str):
-    steps = np.diff(scale)
+def _check_scale(scale: np.ndarray, what: str, rising: bool = True):
+    steps = np.diff(scale) if rising else -np.diff(scale)
     if np.any(steps <= 0):
         index = int(np.argmax(steps <= 0)) + 1
-        raise WaveError(f"{what}: the scale does not increase at point {index} "
+        raise WaveError(f"{what}: the scale does not {'increase' if rising else 'decrease'} at point {index} "
                         f"({scale[index - 1]:g} to {scale[index]:g})")
 
 
