@@ -38,21 +38,32 @@ STRETCH = ("sensitivity_1v0_pct_per_v", 1.0)
 CELL = "bias_generator"
 
 
-def load(cell: str = CELL) -> str:
-    """The block between vdd and ground with its outputs held, and a 0 V source that reads its supply pin."""
+HELD = 0.6  # V across each output's holder
+
+
+def load(cell: str = CELL, held: dict[str, float] | None = None) -> str:
+    """The block between vdd and ground with its outputs held, and a 0 V source that reads its supply pin.
+
+    held gives another voltage across the holder of an output: the pin voltage of a sink, vdd less the pin voltage
+    of a source.
+    """
+    held = held or {}
+    unknown = sorted(set(held) - set(OUTPUTS))
+    if unknown:
+        raise BenchError(f"no output named {', '.join(unknown)}")
     return "\n".join(
         [f"Xdut vdd_pin 0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc3 {cell}",
          "Vpin vdd vdd_pin 0",
          "* sinks held at 0.6 V from ground, sources at vdd - 0.6 V from vdd"]
-        + [f"V{name[1:]} {name} 0 0.6" for name in OUTPUTS if name.startswith("isnk")]
-        + [f"V{name[1:]} vdd {name} 0.6" for name in OUTPUTS if name.startswith("isrc")]) + "\n"
-
-
-LOAD = load()
+        + [f"V{name[1:]} {name} 0 {held.get(name, HELD):g}" for name in OUTPUTS if name.startswith("isnk")]
+        + [f"V{name[1:]} vdd {name} {held.get(name, HELD):g}" for name in OUTPUTS if name.startswith("isrc")]) + "\n"
 
 
 class BenchError(RuntimeError):
     pass
+
+
+LOAD = load()
 
 
 # RUN SETUP
@@ -128,7 +139,7 @@ def stair_ends(window: float, holds) -> tuple[float, ...]:
 
 
 def transient_deck(setup: Setup, supplies, window: float = WINDOW, holds=None, temp: float | None = None,
-                   netlist: Path | None = None, cell: str = CELL) -> str:
+                   netlist: Path | None = None, cell: str = CELL, held: dict[str, float] | None = None) -> str:
     """Start-up from a 1 us supply ramp to the first supply, then a 1 us step to each next supply and a hold."""
     ends = stair_ends(window, holds_for(supplies) if holds is None else holds)
     corners = [(0.0, 0.0), (RAMP, supplies[0])]
@@ -138,7 +149,7 @@ def transient_deck(setup: Setup, supplies, window: float = WINDOW, holds=None, t
     currents = " ".join(f"i(v{name[1:]})" for name in OUTPUTS)
     return ("* bias generator, start-up and held supply steps, Gear integration\n"
             + includes(setup, netlist)
-            + f"Vdd vdd 0 PWL({wave})\n" + load(cell)
+            + f"Vdd vdd 0 PWL({wave})\n" + load(cell, held)
             + ".option method=gear maxord=2 reltol=1e-4\n"
             + f".control\n{temperature_line(temp)}tran {STEP:g} {ends[-1]:.9g} 0 {STEP:g}\nwrnodev final.ic\n"
             + f"wrdata outputs.dat {currents}\n.endc\n.end\n")
@@ -157,9 +168,9 @@ def read_transient(folder: Path, supplies, window: float = WINDOW, holds=None) -
 
 
 def run_transient(setup: Setup, name: str, supplies, window: float = WINDOW, holds=None, temp: float | None = None,
-                  netlist: Path | None = None, cell: str = CELL) -> Transient:
+                  netlist: Path | None = None, cell: str = CELL, held: dict[str, float] | None = None) -> Transient:
     holds = holds_for(supplies) if holds is None else tuple(holds)
-    run_deck(transient_deck(setup, supplies, window, holds, temp, netlist, cell), setup.folder / name)
+    run_deck(transient_deck(setup, supplies, window, holds, temp, netlist, cell, held), setup.folder / name)
     return read_transient(setup.folder / name, supplies, window, holds)
 
 
@@ -207,11 +218,11 @@ class Solved:
 
 
 def operating_point_deck(setup: Setup, supply: float, control: str = "", temp: float | None = None,
-                         netlist: Path | None = None, cell: str = CELL) -> str:
+                         netlist: Path | None = None, cell: str = CELL, held: dict[str, float] | None = None) -> str:
     lets = "".join(f"let {name}_a = -i(v{name[1:]})\nprint {name}_a\n" for name in OUTPUTS)
     return ("* bias generator, operating point from a settled start-up\n"
             + includes(setup, netlist) + ".include nodeset.spice\n"
-            + f"Vdd vdd 0 {supply:g}\n" + load(cell)
+            + f"Vdd vdd 0 {supply:g}\n" + load(cell, held)
             + ".option reltol=1e-4\n"
             + f".control\n{temperature_line(temp)}{control}op\nwrnodev operating.ic\n{lets}"
             + "let pin_a = i(vpin)\nprint pin_a\n.endc\n.end\n")
@@ -229,12 +240,13 @@ def read_operating_point(folder: Path, output: str) -> Solved:
 
 
 def operating_point(setup: Setup, name: str, supply: float, state: dict[str, float], control: str = "",
-                    temp: float | None = None, netlist: Path | None = None, cell: str = CELL) -> Solved:
+                    temp: float | None = None, netlist: Path | None = None, cell: str = CELL,
+                    held: dict[str, float] | None = None) -> Solved:
     """Node voltages and currents of an operating point that starts from state as .nodeset."""
     folder = setup.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "nodeset.spice").write_text(nodeset(state))
-    deck = operating_point_deck(setup, supply, control, temp, netlist, cell)
+    deck = operating_point_deck(setup, supply, control, temp, netlist, cell, held)
     return read_operating_point(folder, run_deck(deck, folder))
 
 
@@ -319,7 +331,8 @@ def line_figures(setup: Setup) -> tuple[dict[str, float], dict[str, float] | Non
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m rusticbias.analysis.benches")
-    parser.add_argument("bench", choices=("dc", "line", "supply", "tempco", "tempco_card", "crosscheck"))
+    parser.add_argument("bench", choices=("dc", "line", "supply", "tempco", "tempco_card", "crosscheck", "compliance",
+                                                "mismatch", "psrr"))
     arguments = parser.parse_args(argv)
     single = []
     try:
@@ -330,6 +343,29 @@ def main(argv: list[str] | None = None) -> int:
             for line in describe(points):
                 print(f"{arguments.bench}: {line}", file=sys.stderr)
             rows = [("deviation_pct", {name: value for name, (value, _) in drift.items()}, 1.0)]
+        elif arguments.bench == "compliance":
+            from .compliance import compliance_figures, sweeps
+            points, restarted = sweeps(setup)
+            for line in restarted:
+                print(f"compliance: started up again: {line}", file=sys.stderr)
+            found = compliance_figures(points)
+            for name, (value, voltage) in found.items():
+                print(f"compliance: {name} {value:.4g} % at {voltage:g} V", file=sys.stderr)
+            rows = [("deviation_pct", {name: value for name, (value, _) in found.items()}, 1.0)]
+        elif arguments.bench == "mismatch":
+            from .samples import ring_pairs, solve_sample, worst_pair
+            solved, method = solve_sample(setup)
+            print(f"mismatch: solved from the {method}", file=sys.stderr)
+            pairs = ring_pairs(solved.currents)
+            for label, value in pairs.items():
+                print(f"mismatch: pair {label} {value:.6g} %", file=sys.stderr)
+            label, value = worst_pair(pairs)
+            rows = []
+            single = [("pair_pct", value)]
+            print(f"mismatch: largest pair {label}", file=sys.stderr)
+        elif arguments.bench == "psrr":
+            from .psrr import psrr_figures
+            rows = [("psrr_db", psrr_figures(setup), 1.0)]
         elif arguments.bench == "crosscheck":
             from .crosscheck import crosscheck_figures
             rows = [("difference_pct", crosscheck_figures(setup), 1.0)]
@@ -364,6 +400,7 @@ def main(argv: list[str] | None = None) -> int:
             print(f"{figure} = {values[name] * scale:.6g}")
     for figure, value in single:
         print(f"{figure} = {value:.6g}")
+
     return 0
 
 

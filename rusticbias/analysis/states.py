@@ -88,14 +88,19 @@ class LiveState:
     ceiling: float
 
 
-def probe(nodes: dict[str, float], net: str) -> float:
-    """The voltage of F or E under whichever of its names the netlist gives; exactly one must be present."""
+def probe_name(nodes, net: str) -> str:
+    """The name that the netlist gives F or E; exactly one of its names must be present."""
     found = [name for name in PROBES[net] if name in nodes]
     if not found:
         raise StateMismatch(f"node {net} is missing from the solved state (none of {', '.join(PROBES[net])})")
     if len(found) > 1:
         raise StateMismatch(f"node {net} is named twice in the solved state ({', '.join(found)})")
-    value = nodes[found[0]]
+    return found[0]
+
+
+def probe(nodes: dict[str, float], net: str) -> float:
+    """The voltage of F or E under whichever of its names the netlist gives."""
+    value = nodes[probe_name(nodes, net)]
     if not math.isfinite(value):
         raise StateMismatch(f"node {net} reads {value!r}")
     return value
