@@ -26,6 +26,7 @@ test: build
 	$(PYTHON) -m rusticbias.checks.rings build/gds/*.gds
 	$(PYTHON) -m rusticbias.analysis.sizing --check
 	signoff run signoff/bias_generator.toml
+	$(PYTHON) -m rusticbias.analysis.samples build/signoff/bias_generator/spec/mismatch
 
 clean:
 	rm -rf build spec
