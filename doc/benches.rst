@@ -344,3 +344,487 @@ settled and then solved (``studies nominal``), gave I_P 0.4919 uA and I_C
 The sources equal the reference-alone figure to its four digits. The sinks
 read 0.84 % lower, and they are the only outputs that pass through the tile's
 summing copies and its NMOS mirror.
+
+Temperature, supply and cross-check benches
+===========================================
+
+The benches ``tempco``, ``tempco_card``, ``supply`` and ``crosscheck`` are
+command benches of the same kind (``python -m rusticbias.analysis.benches
+BENCH``), with the same load and the same start-up as ``dc``. Each prints one
+figure per output, except ``supply``, which prints one figure per point.
+
+Live-state checks
+-----------------
+
+A point that is swept away from a settled start-up must pass
+``rusticbias.analysis.states.check_live``:
+
+- |V(F) - V(E)| is 50 mV or less. Every false state of the prototype had F
+  below E by 0.62 to 0.81 V, and a live block sits within about 1 mV.
+- The current into the block's vdd pin (read through a 0 V source in series
+  with the pin) is above zero and below twice the settled one. A runaway of
+  the copies would pass a check for a positive current alone.
+- The ngspice log of the solve holds no gmin or source stepping, because a
+  solve that fell back on either has dropped the state it started from.
+
+A point that fails is solved again from a start-up transient of its own at
+its temperature, and that operating point must lie within 0.1 % of the new
+start-up and pass the same checks, or the bench exits non-zero. In the
+temperature benches the ceiling is twice the supply pin current settled at
+27 C, because no start-up is run at the swept temperatures. At any one
+corner and supply the pin current moved by 7.6 % at most from its 27 C value
+over -40 to 125 C, so the ceiling stands 1.8 times or more above every live
+point.
+
+tempco and tempco_card
+----------------------
+
+1. A start-up transient at 27 C and the row's supply, which must have
+   settled, and an operating point from its state as ``.nodeset``, which
+   must agree with it within 0.1 % and pass the live-state checks.
+2. Operating points at 50, 75, 100 and 125 C, and then at 0, -15 and -40 C,
+   each from the node voltages of the point before it as ``.nodeset`` and
+   each held to the live-state checks. Each is an ngspice run of its own,
+   with the temperature set by ``option temp`` in the control block.
+3. For each output, the largest |I(T) - I(27 C)| / I(27 C) over the eight
+   temperatures, in percent. A sweep without its 27 C point or short of
+   either end of -40 to 125 C fails.
+
+``tempco_card`` runs the same steps with the card view of res_xhigh_po
+(``rusticbias.analysis.card``) included ahead of the corner header. The body
+factor of the card view reads ngspice's ``temper``, so it follows each
+operating point's temperature. ``tests/test_card.py`` holds a 0.35 by 50 um
+segment at tt, moved from 27 C to 125 C and -40 C inside one run, to the
+kit card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom = 25 C) within 0.1 %.
+It read R(125 C)/R(27 C) = 0.78389 against 0.78386 and R(-40 C)/R(27 C) =
+1.17764 against 1.17776.
+
+We step outwards rather than sweep, because ngspice did not continue a
+temperature sweep of the whole block. In a trial on the schematic of commit
+0218208 at ss, 1.2 V, ``dc temp 27 -40 -1`` from the settled state fell back
+on gmin stepping at every point from -7 C down (32 points) and took 219
+CPU-seconds, and 5 C steps with ``itl2=500`` still needed it at 6 points
+(101 s). Separate operating points took 1.2 s for a 25 C step, with no
+fallback. A step of 50 C (27 C to -23 C) converged without a fallback too,
+but took 6.4 s. Loading the models costs well under a second of each run
+here, so the runs are not folded into one.
+
+``tests/test_tempco.py`` runs the sweep at ss, 1.2 V. Every swept point was
+reached from its neighbour, and the operating points at -40 and 125 C agreed
+with start-ups of their own within 0.1 % on every output. A false state
+planted at -15 C (the core held off by ngspice's transient operating point
+alone, as in the dc bench's case) read F 0.43 V below E and a supply pin
+current of -3.5 uA, and fails the live-state checks.
+
+.. list-table:: temperature_drift and temperature_drift_card, deviation_pct (sinks / sources)
+   :header-rows: 1
+
+   * - Corner
+     - Supply (V)
+     - tempco
+     - tempco_card
+   * - tt
+     - 1.2
+     - 6.59 / 7.00
+     - 7.12 / 6.59
+   * - tt
+     - 1.8
+     - 6.68 / 7.08
+     - 6.96 / 6.46
+   * - tt
+     - 1.95
+     - 6.70 / 7.09
+     - 6.94 / 6.45
+   * - ss
+     - 1.2
+     - 6.37 / 6.80
+     - 6.91 / 6.34
+   * - ss
+     - 1.8
+     - 6.45 / 6.87
+     - 6.74 / 6.21
+   * - ss
+     - 1.95
+     - 6.47 / 6.88
+     - 6.72 / 6.20
+   * - ff
+     - 1.2
+     - 6.79 / 7.18
+     - 7.48 / 6.98
+   * - ff
+     - 1.8
+     - 6.89 / 7.27
+     - 7.32 / 6.86
+   * - ff
+     - 1.95
+     - 6.91 / 7.28
+     - 7.31 / 6.85
+
+In the ngspice view every output falls towards 125 C and its worst point is
+125 C; the sources drift most, 7.28 % at ff, 1.95 V. In the card view the
+res_xhigh_po body rises in the cold, so I_C and the outputs fall towards
+-40 C, and the sinks drift most, 7.48 % at ff, 1.2 V. Both rows are met on
+the schematic with 0.72 and 0.52 points of margin. No point in either bench
+needed a start-up of its own.
+
+supply
+------
+
+A settled start-up at the point, an operating point from it that must agree
+within 0.1 % and pass the live-state checks, and ``core_ua``, the supply pin
+current less the four sourced currents.
+
+.. list-table:: core_current, core_ua (uA) at 1.8 V
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 27 C
+     - 125 C
+   * - tt
+     - 3.801
+     - 3.934
+     - 3.721
+   * - ss
+     - 3.415
+     - 3.515
+     - 3.328
+   * - ff
+     - 4.345
+     - 4.528
+     - 4.277
+
+The row (10 uA) is met with 4.53 uA at worst (ff, 27 C).
+
+crosscheck
+----------
+
+Settled start-ups of the netlist under test and of the hand-written deck
+``tests/cases/bias_generator_hand.spice`` at the same corner, temperature and
+supply, and for each output |I(under test) - I(hand)| / I(hand) in percent.
+The deck was typed by hand from the sizes file and the connection lists of
+the reference and the tile, as one flat cell of kit devices with ``m=`` on
+repeated fingers. The two netlists agree within 1.9e-5 % everywhere (4.95e-6
+% at tt, 27 C, 1.92e-5 % at ss, -40 C and 1.09e-5 % at ff, -40 C), so the row
+(5 %) is met on the schematic. ``tests/test_crosscheck.py`` plants a copy of
+the hand deck whose summing diode has L = 8 um instead of 10 um: the sinks
+then read 23.5 % apart and the sources stay within 0.5 %.
+
+The fault ``rp_halved`` builds R_P from two of its four segments. The
+crosscheck then read 69.0 to 92.6 % on every output at every point, and the
+tempco bench 8.84 to 10.39 %, so both ``hand_deck_agreement`` and
+``temperature_drift`` catch it.
+
+Hand comparisons
+----------------
+
+- Drift. The sizing script predicts -7.27 % in the ngspice view at ff,
+  125 C and -6.87 % in the card view at ff, -40 C, both for the sources at
+  1.8 V. The benches read -7.27 % (1.05705 against 1.13988 uA) and -6.86 %
+  (1.06293 against 1.14124 uA) at the same points, in the same sense.
+- Core current. At tt, 27 C every branch carries its design current of
+  0.5 uA: the 1x diode, the Kx branch, the PNP feed and M_C, the cascode
+  bias (8 stack units of the mirror's 8), the tail (2) and the second stage
+  (4), the summing copy (24 I_P fingers and 8 I_C fingers over 16), and
+  about 0.1 uA in the start-up chain. That sums to 3.975 uA, and the bench
+  reads 3.934 uA (-1.0 %). ``tests/test_supply.py`` holds the two within 5 %.
+- Cross-check. The bench is itself the second simulation.
+
+Runs and CPU time
+-----------------
+
+Runs: ``signoff sim signoff/bias_generator.toml BENCH --corner C --schematic``
+for each bench and corner, on the tree of commit e0e1356, and ``signoff run
+signoff/bias_generator.toml --only faults`` on the same tree for the faults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - ngspice CPU time of one run (s)
+     - All runs (s)
+   * - tempco and tempco_card
+     - 18
+     - 13.9 to 16.0
+     - 266
+   * - supply
+     - 9
+     - 5.5 to 6.9
+     - 53
+   * - crosscheck
+     - 9
+     - 4.5 to 5.7
+     - 46
+
+Mismatch, compliance and PSRR benches
+=====================================
+
+mismatch
+--------
+
+signoff runs the command once for each of the 40 fixed-seed samples of a
+point, with mismatch switched on in its header (``MC_MM_SWITCH=1`` and the
+sample's seed). A sample is an operating point, not a start-up:
+
+1. The nominal settled state of the point is solved once for all its
+   samples. The first sample to arrive takes a lock in a folder beside the
+   sample folders, starts the block up with the same header but mismatch
+   off, and checks its operating point against that start-up (0.1 %) and
+   the live-state checks. It leaves the node voltages and the supply pin
+   current there, and the other samples read them. signoff empties its
+   build folder at every run, so no state outlives its run.
+2. The sample's operating point is solved from that state as ``.nodeset``
+   and held to the live-state checks, with the nominal supply pin current
+   as the settled one. A sample that fails is solved again from a start-up
+   of its own.
+3. The ring pairs (I_k - I_k+1) / mean in percent, for the sinks and the
+   sources each in a ring of four, are logged, and the largest |pair| is
+   printed as ``pair_pct``.
+
+signoff takes one value a sample for a row whose statistic is ``3sigma``,
+and it voided a sample that printed the eight pairs. The largest pair of
+each sample is therefore the printed figure, judged as its mean plus three
+sigma. In a normal model with the sources at 0.75 of the sinks' spread that
+statistic reads 1.03 times three sigma of the sinks' pairs, but over 40
+samples it can read below the worst single pair, as it did here. ``python -m
+rusticbias.analysis.samples`` reads the eight pairs that every sample logged
+and holds each pair's own three sigma to 4 %. ``make test`` runs it after
+``signoff run``, and ``signoff/pending`` names the tool's limit.
+
+``tests/test_samples.py`` solves five samples at ss, -40 C, 1.8 V from the
+nominal state and starts each of them up on its own. Every operating point
+from the nominal state agreed with the sample's own start-up within 0.1 %,
+and every one of the 360 samples below was solved from the nominal state
+with no fallback.
+
+.. list-table:: output_mismatch at 1.8 V, 40 samples a point (%)
+   :header-rows: 1
+
+   * - Corner
+     - Temp (C)
+     - signoff's figure, largest pair
+     - Worst sink pair, 3 sigma
+     - Worst source pair, 3 sigma
+   * - tt
+     - -40
+     - 2.53
+     - 2.73
+     - 2.29
+   * - tt
+     - 27
+     - 2.16
+     - 2.32
+     - 2.01
+   * - tt
+     - 125
+     - 1.87
+     - 1.90
+     - 2.00
+   * - ss
+     - -40
+     - 2.57
+     - 2.79
+     - 2.29
+   * - ss
+     - 27
+     - 2.20
+     - 2.36
+     - 2.03
+   * - ss
+     - 125
+     - 1.90
+     - 1.94
+     - 2.03
+   * - ff
+     - -40
+     - 2.47
+     - 2.66
+     - 2.29
+   * - ff
+     - 27
+     - 2.10
+     - 2.25
+     - 1.99
+   * - ff
+     - 125
+     - 1.84
+     - 1.85
+     - 1.97
+
+The row (4 %) is met on the schematic by every pair. Pooled over their four
+pairs the sinks read 2.55 % and the sources 2.17 % at ss, -40 C, where the
+sizing script's Pelgrom estimate at -40 C gives 2.75 % and 2.08 %.
+
+compliance
+----------
+
+1. A settled start-up at 1.2 V and an operating point from it, held to the
+   settled state and the live-state checks.
+2. One ngspice run from that state as ``.nodeset`` sweeps each output's
+   holding source in 50 mV steps from 0.6 V at the pin to 0.9 V and, in a
+   second sweep, to 0.3 V, the other outputs held. A source's pin is vdd
+   less its holder, so its holder steps the other way.
+3. The first point of every sweep must equal the settled state within
+   0.1 %, and every point must pass the live-state checks, the log of its
+   own sweep included (each sweep echoes a mark so that the log splits).
+   A point that fails would be solved from a start-up with that output held
+   at its voltage.
+4. For each output, the largest |I(V) - I(0.6 V)| / I(0.6 V) in percent.
+
+The 16 sweeps of a point needed no gmin stepping and no start-up at any of
+the nine points.
+
+.. list-table:: output_compliance at 1.2 V (%, sinks / sources)
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 27 C
+     - 125 C
+   * - tt
+     - 1.70 / 1.07
+     - 1.40 / 0.99
+     - 1.20 / 0.97
+   * - ss
+     - 1.72 / 1.07
+     - 1.42 / 0.99
+     - 1.21 / 0.97
+   * - ff
+     - 1.65 / 1.07
+     - 1.36 / 0.99
+     - 1.18 / 0.97
+
+Every sink is worst at 0.3 V and every source at 0.9 V, where the output
+device has the least V_DS. The row (3 %) is met on the schematic with
+1.72 % at worst.
+
+Hand comparison. The operating point deck of the bench at 1.2 V, run at
+commit e0e1356 with a print of ``@m...[gds]`` for each finger of isnk0 and
+isrc0, gives the output conductance at 0.6 V. Over the 0.3 V step,
+g_ds x 0.3 V / I reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Sink g_ds (nS)
+     - Sink, by hand
+     - Sink, bench
+     - Source g_ds (nS)
+     - Source, by hand
+     - Source, bench
+   * - ss, -40 C
+     - 46.0
+     - 1.62 %
+     - 1.72 %
+     - 25.2
+     - 0.87 %
+     - 1.07 %
+   * - tt, 27 C
+     - 41.3
+     - 1.27 %
+     - 1.40 %
+     - 25.8
+     - 0.79 %
+     - 0.99 %
+   * - ss, 125 C
+     - 28.4
+     - 1.04 %
+     - 1.21 %
+     - 19.9
+     - 0.73 %
+     - 0.97 %
+
+The bench reads 6 to 33 % above the small-signal figure, because each
+output's g_ds rises towards the low-V_DS end of its sweep, which is where the
+bench finds its worst point.
+
+psrr
+----
+
+A settled start-up at 1.8 V, then one ngspice run that solves the operating
+point from it as ``.nodeset``, checks it against the start-up (0.1 %) and the
+live-state checks, and runs ``ac`` at 1 MHz with 1 V of AC on vdd. The
+sources are held from vdd, so their holders carry the ripple as in the line
+bench. The figure is -20 log10(|i_out| / I_out) for each output.
+
+.. list-table:: psrr_1mhz at 1.8 V (dB, sinks / sources)
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 27 C
+     - 125 C
+   * - tt
+     - 13.71 / 23.01
+     - 15.19 / 22.01
+     - 16.67 / 21.70
+   * - ss
+     - 13.41 / 22.37
+     - 14.99 / 21.78
+     - 16.58 / 21.67
+   * - ff
+     - 14.27 / 23.36
+     - 15.59 / 22.26
+     - 16.89 / 21.78
+
+The stretch row (30 dB) is missed everywhere, as the prototype's 17.7 dB
+suggested. At tt, 27 C the rejection is flat at 44.4 dB (sinks) below about
+100 Hz, has a corner near 1.6 kHz, falls through 30 dB between 6.3 kHz and
+10 kHz and reads about 18.5 dB at 100 kHz.
+
+Hand comparison at tt, 27 C, 1.8 V, against the DC slope of the outputs from
+operating points at 1.79 and 1.81 V solved from the 1.8 V state (0.600 %/V
+for the sinks, 0.517 %/V for the sources):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Sinks (dB)
+     - Sources (dB)
+   * - DC slope at 1.8 V
+     - 44.43
+     - 45.74
+   * - ripple run at 10 Hz
+     - 44.41
+     - 45.72
+   * - ripple run at 1 kHz
+     - 42.79
+     - 43.93
+
+At 10 Hz the ripple run agrees with the slope within 0.02 dB, and
+``tests/test_psrr.py`` holds it there within 0.1 dB. At 1 kHz, the frequency
+the comparison was planned at, it reads 1.6 and 1.8 dB low, past the 1 dB
+asked, because 1 kHz already lies near the corner. That miss is listed in
+``signoff/pending``. The line bench's span figure at this point (0.664 %/V
+for the sinks over 1.2 to 1.95 V) is no local slope, so the comparison uses
+operating points at 1.8 V.
+
+Runs and CPU time
+-----------------
+
+Runs: ``signoff sim signoff/bias_generator.toml BENCH --corner C --schematic``
+(with ``--samples 40`` for mismatch) on the tree of commit e0e1356 with these
+benches added, for each corner C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - ngspice CPU time of one run (s)
+     - All runs (s)
+   * - mismatch
+     - 360
+     - about 1.4, and 5 to 6 for the sample that settles the nominal state
+     - about 470
+   * - compliance
+     - 9
+     - 19.5 to 24.3
+     - 203
+   * - psrr
+     - 9
+     - 4.9 to 6.5
+     - about 50

@@ -57,9 +57,11 @@ Findings
        leave room for the scatter of a 40-sample estimate. PMOS sources get
        W L of 320 um2 or more (wider rather than longer) and NMOS sinks
        70 um2 or more.
-     - The sizing script's estimate at -40 C. The 40-sample schematic run and
-       row ``output_mismatch`` come with the block's mismatch bench, pending
-       as ``bias_generator:spec:output_mismatch``.
+     - The sizing script's estimate at -40 C (sinks 2.75 %, sources
+       2.08 %). Step 7, the ``mismatch`` bench, 40 samples at every corner
+       and temperature on the schematic: each pair's 3 sigma is 2.79 % at
+       worst (sinks at ss, -40 C) and 2.29 % for the sources
+       (``doc/benches.rst``). The row waits for the layout.
    * - 3. Line sensitivity of the PTAT core
      - A PMOS beta multiplier with 40/1 PMOS, K = 8 and R_P = 150 kOhm moves
        I_P by 16 %/V at tt, 27 C and by 34.5 %/V at ss, -40 C. With a PTAT
@@ -117,8 +119,9 @@ Findings
      - medium
      - NMOS sinks use L of 6 um or more (a 6/8 sink moved 1.8 %) or a
        cascode.
-     - Step 7, row ``output_compliance`` after extraction. Pending as
-       ``bias_generator:spec:output_compliance``.
+     - Step 7, the ``compliance`` bench on the schematic: 1.72 % at worst
+       (sinks at 0.3 V, ss, -40 C) with 12/10 sinks. The row after
+       extraction waits for the layout.
    * - 8. CTAT loop compensation
      - No row failed, but an uncompensated estimate of the CTAT loop
        gives about 20 degrees of phase margin (loop gain near 50 dB,
@@ -268,8 +271,9 @@ Findings
      - high
      - Sinks of 12/10 um.
      - Step 6, the sizing script's mismatch estimate and the tile's sinks
-       (``tests/test_tile.py``). Row ``output_mismatch`` with its 40-sample
-       run is pending as ``bias_generator:spec:output_mismatch``.
+       (``tests/test_tile.py``). Step 7, the 40-sample ``mismatch`` bench:
+       3.07 % in the prototype became 2.55 % pooled and 2.79 % for the worst
+       pair of the sinks at ss, -40 C.
    * - 25. Plain DC runs find false operating points
      - 5 of 27 operating points converged to states that the start-up never
        reaches, one of them plausible.

@@ -165,7 +165,7 @@ The sign-off judges `bias_generator` at schematic level until its layout is draw
 | loop | the CTAT loop's gain by Tian's double injection at node F, and a 10 mV supply step, at 18 points in both views | doc/ctat_loop_gain.rst |
 | nominal | the sizing script's hand prediction against the schematic at tt, 27 C, 1.8 V, and the saturation margins at ss, -40 C, 1.2 V | doc/sizing.rst |
 
-Every operating point and AC run of the studies starts from the settled state of a start-up transient at the same corner, temperature and supply, and fails when it leaves that state by more than 0.1 %, because the block has false DC solutions. The sign-off benches dc and line of the bias generator (`python -m rusticbias.analysis.benches dc|line`, command benches) follow the same rule: dc solves its operating point from the settled state as .nodeset, and line steps the supply by 50 mV inside one transient that begins with the start-up. The command benches tempco, tempco_card, supply and crosscheck (`python -m rusticbias.analysis.benches BENCH`) complete the rows that a schematic can be held to:
+Every operating point and AC run of the studies starts from the settled state of a start-up transient at the same corner, temperature and supply, and fails when it leaves that state by more than 0.1 %, because the block has false DC solutions. The sign-off benches dc and line of the bias generator (`python -m rusticbias.analysis.benches dc|line`, command benches) follow the same rule: dc solves its operating point from the settled state as .nodeset, and line steps the supply by 50 mV inside one transient that begins with the start-up. The command benches below (`python -m rusticbias.analysis.benches BENCH`) complete the rows that a schematic can be held to:
 
 | bench | figure | method |
 |---|---|---|
@@ -173,6 +173,9 @@ Every operating point and AC run of the studies starts from the settled state of
 | tempco_card | deviation_pct | the same, with the card view of res_xhigh_po |
 | supply | core_ua | the supply pin current less the four sourced currents, at the settled operating point |
 | crosscheck | difference_pct | settled start-ups of the netlist under test and of the hand-written deck tests/cases/bias_generator_hand.spice |
+| mismatch | pair_pct | one run a sample: an operating point of the sample from the nominal settled state, which the first sample of each point solves for all of them; the largest of the eight ring pairs (I_k - I_k+1) / mean |
+| compliance | deviation_pct | at 1.2 V, each output's pin swept in 50 mV steps from 0.6 V to 0.9 V and to 0.3 V inside one run from the settled state |
+| psrr | psrr_db | AC with 1 V on vdd at 1 MHz from the settled operating point at 1.8 V |
 
 Every swept point must pass the live-state checks of `rusticbias.analysis.states.check_live`: |V(F) - V(E)| within 50 mV, a supply current above zero and below twice the settled one, and no gmin or source stepping in its log. A point that fails is solved again from a start-up transient of its own, and the bench exits non-zero if it still fails. doc/benches.rst gives the method and the figures. The card view (`rusticbias.analysis.card.card_header`) puts the model card's tc1 and tc2 on every res_xhigh_po body, which ngspice 45 drops. Its factor reads ngspice's `temper`, so it also follows a temperature set inside a run. Its subcircuits must come before the kit's includes, because ngspice keeps the first definition of a subcircuit.
 
@@ -203,7 +206,7 @@ Every MOS row (the primitives and the composites alike) has its body tap row bel
 | command | what it does |
 |---|---|
 | `make` | makes a virtual environment in .venv and writes build/gds, build/spice and build/lef for every cell of the sign-off list |
-| `make test` | builds, runs the unit tests, the ring check and the sizing script with `--check`, and then `signoff run signoff/bias_generator.toml` |
+| `make test` | builds, runs the unit tests, the ring check and the sizing script with `--check`, then `signoff run signoff/bias_generator.toml`, and then `python -m rusticbias.analysis.samples`, which holds each ring pair's 3 sigma to 4 % from the pairs that every mismatch sample logged, because signoff judges one value a sample |
 | `make ring-check` | builds and runs the ring check on every built GDS |
 
 Models are loaded from `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`.
