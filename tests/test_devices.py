@@ -7,7 +7,7 @@ from rusticbias.analysis.devices import DeviceError, DevicePoint
 
 COLD = Corner("ss", -40.0)
 GOOD = "vgs = 6.178e-01\nvds = 6.178e-01\nvth = 7.849e-01\nvdsat = 3.348e-02\ngm = 1.501e-05\n" \
-       "gds = 5.810e-07\nid = 5.000e-07\n"
+       "gds = 5.810e-07\nid = 5.000e-07\ncgg = 5.322e-14\n"
 
 
 def diode(**fields):
@@ -149,3 +149,8 @@ def test_unprinted_figure_names_the_point(tmp_path, monkeypatch):
 def test_bad_point_sets_fail(tmp_path, points, message):
     with pytest.raises(DeviceError, match=message):
         devices.measure(points, tmp_path)
+
+
+def test_missing_gate_capacitance_fails():
+    with pytest.raises(spice.SimulationError, match="no figure cgg"):
+        devices.operating_point(GOOD.replace("cgg = 5.322e-14\n", ""), diode())

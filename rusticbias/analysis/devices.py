@@ -16,7 +16,7 @@ NEWTON_STEPS = 40
 CURRENT_TOLERANCE = 1e-3  # measured against requested drain current
 VDS_TOLERANCE = 1e-3      # V, measured against requested drain-source voltage
 RUN_NAME = re.compile(r"^[A-Za-z0-9_][A-Za-z0-9_.-]*$")
-FIGURE_NAMES = ("vgs", "vds", "vth", "vdsat", "gm", "gds", "id")
+FIGURE_NAMES = ("vgs", "vds", "vth", "vdsat", "gm", "gds", "id", "cgg")
 
 
 class DeviceError(ValueError):
@@ -80,6 +80,7 @@ class OperatingPoint:
     gm: float
     gds: float
     id: float
+    cgg: float  # F, gate capacitance over the fingers
 
     @property
     def gm_over_id(self) -> float:
@@ -135,7 +136,8 @@ def deck(point: DevicePoint) -> str:
     first = f"@m.{names[0]}.m{point.model}"
     lines += [f"let vgs = {vgs}", f"let vds = {vds}",
               f"let vth = abs({first}[vth])", f"let vdsat = abs({first}[vdsat])",
-              f"let gm = {total('gm')}", f"let gds = {total('gds')}", f"let id = {total('id')}"]
+              f"let gm = {total('gm')}", f"let gds = {total('gds')}", f"let id = {total('id')}",
+              f"let cgg = {total('cgg')}"]
     lines += [f"print {name}" for name in FIGURE_NAMES]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -156,7 +158,7 @@ def operating_point(output: str, point: DevicePoint, name: str = "") -> Operatin
         values[figure] = found[figure]
         if not math.isfinite(values[figure]):
             raise SimulationError(f"{where}: {figure} = {values[figure]} is not finite")
-    for figure in ("vdsat", "gm", "gds", "id"):
+    for figure in ("vdsat", "gm", "gds", "id", "cgg"):
         if values[figure] <= 0:
             raise SimulationError(f"{where}: {figure} = {values[figure]:g} where it must be positive")
 
