@@ -15,7 +15,7 @@ FLAT = {(process, temp): 1.0 for process in ("tt", "ss", "ff") for temp in TEMPS
 
 
 def point(gm: float, gds: float = 1e-8, vgs: float = 0.7, current: float = 0.5e-6) -> OperatingPoint:
-    return OperatingPoint(vgs=vgs, vds=0.3, vth=0.5, vdsat=0.05, gm=gm, gds=gds, id=current)
+    return OperatingPoint(vgs=vgs, vds=0.3, vth=0.5, vdsat=0.05, gm=gm, gds=gds, id=current, cgg=1e-13)
 
 
 # SIZES FILE
@@ -40,9 +40,10 @@ def test_stale_file_gives_a_diff(tmp_path):
     path = tmp_path / "sizes.toml"
     path.write_text(text)
     assert sizing.stale(text, path) == ""
-    path.write_text(text.replace("\nk = 4\n", "\nk = 5\n"))
+    k = ReferenceSizes.load().k
+    path.write_text(text.replace(f"\nk = {k}\n", f"\nk = {k + 1}\n"))
     diff = sizing.stale(text, path)
-    assert "-k = 5" in diff and "+k = 4" in diff
+    assert f"-k = {k + 1}" in diff and f"+k = {k}" in diff
     added = [line for line in sizing.stale(text, tmp_path / "none.toml").splitlines()
              if line.startswith("+") and not line.startswith("+++")]
     assert len(added) == len(text.splitlines())
@@ -271,3 +272,87 @@ def test_output_conductances():
 def test_weights_are_even():
     chosen = sizing.choose_weights(hand_currents(), FLAT, 16, 20.0, target=1.0308e-6)
     assert chosen.ip_fingers % sizing.COPY_STEP == 0 and chosen.ic_fingers % sizing.COPY_STEP == 0
+
+
+# CURRENTS A RESISTOR CAN CARRY
+class Chains:
+    """Resistor lengths of a design: R_P 200 kOhm and R_C 1.4 MOhm with the fits below."""
+
+    rp_l, rp_segments = 39.0, 5
+    rc_l, rc_segments = 34.0, 5
+
+
+def chain_passives(temps):
+    rp = ResistorFit(per_um=1000.0, offset=1000.0)   # 5 x 40 kOhm
+    rc = ResistorFit(per_um=8000.0, offset=8000.0)   # 5 x 280 kOhm
+    return {key: sizing.Passives(rp, rc, rp, 0.7) for key in temps}
+
+
+def test_currents_that_the_resistors_carry_pass():
+    keys = [("tt", 27.0), ("tt", 125.0)]
+    sizing.check_carried({key: (0.5e-6, 0.5e-6) for key in keys}, chain_passives(keys), Chains, 1.8)
+
+
+@pytest.mark.parametrize("ic, passes", [(1.2857e-6 * 0.999, True), (1.2857e-6 * 1.001, False)])
+def test_current_just_inside_and_past_what_r_c_carries(ic, passes):
+    keys = [("tt", 125.0)]
+    currents = {("tt", 125.0): (0.5e-6, ic)}
+    if passes:
+        sizing.check_carried(currents, chain_passives(keys), Chains, 1.8)
+    else:
+        with pytest.raises(SizingError, match="reads I_C"):
+            sizing.check_carried(currents, chain_passives(keys), Chains, 1.8)
+
+
+def test_diverged_24_finger_core_fails():
+    # The 24-finger core with K = 8 read 1.15 mA of I_C at tt, 125 C, where R_C lets 1.8 V drive about 1.3 uA.
+    keys = [("tt", 27.0), ("tt", 125.0)]
+    currents = {("tt", 27.0): (0.49e-6, 0.50e-6), ("tt", 125.0): (0.49e-6, 1.15e-3)}
+    with pytest.raises(SizingError, match="tt, 125 C reads I_C = 1150 uA"):
+        sizing.check_carried(currents, chain_passives(keys), Chains, 1.8)
+
+
+@pytest.mark.parametrize("ip", [math.nan, 9.1e-6])
+def test_garbled_or_runaway_i_p_fails(ip):
+    keys = [("ss", -40.0)]
+    with pytest.raises(SizingError, match="reads I_P"):
+        sizing.check_carried({("ss", -40.0): (ip, 0.5e-6)}, chain_passives(keys), Chains, 1.8)
+
+
+# CORE RECOVERY
+class Core:
+    diode_fingers, k, decap_units, decap_side = 32, 8, 2, 23.0
+
+
+def line_fit(gm=16e-6, cgg=32 * 53e-15):
+    return OperatingPoint(vgs=0.99, vds=0.99, vth=0.8, vdsat=0.04, gm=gm, gds=1e-9, id=0.5e-6, cgg=cgg)
+
+
+def test_core_recovery_by_hand():
+    recovery = sizing.core_recovery(Core, line_fit(), ip_fingers=58)
+    assert recovery.fingers == 32 * 10 + 58 * 5
+    capacitance = 610 * 53e-15 + 4 * 2e-15 * 23.0 ** 2
+    assert recovery.capacitance == pytest.approx(capacitance, rel=1e-12)
+    loop_gm = 16e-6 * math.log(8) / (1 + math.log(8))
+    assert recovery.loop_gm == pytest.approx(loop_gm, rel=1e-12)
+    assert recovery.time == pytest.approx(math.log(10) * capacitance / loop_gm, rel=1e-12)
+    assert 7e-6 < recovery.time < 9e-6
+
+
+def test_more_copies_recover_slower_and_more_gm_faster():
+    base = sizing.core_recovery(Core, line_fit(), ip_fingers=58).time
+    assert sizing.core_recovery(Core, line_fit(), ip_fingers=60).time > base
+    assert sizing.core_recovery(Core, line_fit(gm=17e-6), ip_fingers=58).time < base
+
+
+@pytest.mark.parametrize("fit", [line_fit(gm=0.0), line_fit(cgg=math.nan), line_fit(cgg=-1e-15)])
+def test_garbled_line_fit_fails(fit):
+    with pytest.raises(SizingError, match="the line fit gives"):
+        sizing.core_recovery(Core, fit, ip_fingers=58)
+
+
+def test_core_without_loop_gain_fails():
+    class Single(Core):
+        k = 1
+    with pytest.raises(SizingError, match="k = 1"):
+        sizing.core_recovery(Single, line_fit(), ip_fingers=58)

@@ -24,10 +24,10 @@ from .waves import WaveError
 # DESIGN INPUTS
 # The chosen device sizes. Every other entry of the sizes file is derived below from runs on the kit's models.
 DESIGN = {
-    "line_w": 10.0,
+    "line_w": 20.0,
     "line_l": 2.0,
     "diode_fingers": 16,
-    "k": 4,
+    "k": 8,
     "cascode_w": 10.0,
     "cascode_l": 0.25,
     "cascode_fingers": 12,
@@ -107,6 +107,9 @@ SINK_AREA = SINK_W * SINK_L
 OUTPUT_VOLTAGE = 0.6          # V across an output, as the line and compliance benches hold it
 BRANCH_CORNERS = (Corner("ss", -40.0, 1.2), Corner("ss", 125.0, 1.2), Corner("ff", 125.0, 1.95))
 MISMATCH_TEMP = -40.0
+RECOVERY_CORNER = Corner("ss", -40.0)  # the slowest start-up of the bench
+MIM_DENSITY = 2e-15           # F/um2, sw_cap_mim_ca of the kit at nominal passives
+SETTLED = math.log(10)        # time constants to come within 10 % of the final value
 MISMATCH_LIMIT = 3.2          # percent, the 4 % row less the scatter of a 40-sample estimate
 FIT_FLOOR = 2                 # U_T; a device left with less V_DS than this is reported, not fitted
 RAMP = 1e-6
@@ -760,6 +763,7 @@ def run(root: Path, workers: int, say=print) -> str:
     for point in startups:
         settled = read_startup(root / "startup" / point.key / "waves.dat", point.key, design.diode_fingers)
         currents[(point.corner.process, point.corner.temp)] = settled
+    check_carried(currents, passives, design, NOMINAL.vdd)
 
     ratios = card_ratios()
     weights = choose_weights(currents, ratios, design.diode_fingers, design.line_w * design.line_l)
@@ -786,6 +790,14 @@ def run(root: Path, workers: int, say=print) -> str:
         f"M_C line ({weights.fingers * design.line_w * design.line_l:g} um2 of gate, {SOURCE_AREA:g} um2 or more "
         f"required). The I_P share of the output is {share:.3f} at {NOMINAL.label}. The worst drift is "
         f"{weights.worst_drift * 100:+.2f} % ({view} view, {process}, {temp:g} C).")
+
+    # CORE RECOVERY
+    recovery = core_recovery(design, fitted[f"{tag(RECOVERY_CORNER)}_line"], weights.ip_fingers)
+    say(heading(f"start-up: recovery of the core at {RECOVERY_CORNER.process}, {RECOVERY_CORNER.temp:g} C"))
+    say(f"After the injectors let go, pg settles with C_pg / g_loop. {recovery.fingers} line fingers and the "
+        f"decoupling put {recovery.capacitance * 1e12:.1f} pF on pg, and g_m1 (1 - 1 / (1 + ln K)) is "
+        f"{recovery.loop_gm * 1e6:.2f} uS, so the core comes within 10 % in {recovery.time * 1e6:.1f} us. This adds "
+        "to the sense delay, the injector pulse and the slewing of Cc.")
 
     # NOMINAL PREDICTION
     say(heading(f"nominal prediction at {NOMINAL.label}"))
@@ -862,6 +874,50 @@ def read_startup(path: Path, run: str, diode_fingers: int) -> tuple[float, float
             raise SizingError(f"run {run}: {name} settles at {value:g} A")
         settled.append(value)
     return tuple(settled)
+
+
+def check_carried(currents: dict, passives: dict, design, vdd: float) -> None:
+    """Refuses a weight run whose I_P or I_C is more than its resistor can carry with the whole supply across it.
+
+    Such a reading is a solve that diverged, as a 24-finger core with K = 8 gave 1.15 mA of I_C at tt, 125 C.
+    """
+    for (process, temp), (ip, ic) in currents.items():
+        fits = passives[(process, temp)]
+        for name, current, fit, length, segments in (("I_P", ip, fits.rp, design.rp_l, design.rp_segments),
+                                                     ("I_C", ic, fits.rc, design.rc_l, design.rc_segments)):
+            ceiling = vdd / fit.resistance(length, segments)
+            if not current <= ceiling:
+                raise SizingError(f"the weight run at {process}, {temp:g} C reads {name} = {current * 1e6:.4g} uA, "
+                                  f"more than {vdd:g} V across its resistor can drive ({ceiling * 1e6:.4g} uA), "
+                                  f"so the run did not settle to a state of the block")
+
+
+@dataclass(frozen=True)
+class Recovery:
+    fingers: int        # line fingers whose gates hang on pg
+    capacitance: float  # F on pg, gates and decoupling
+    loop_gm: float      # S, g_m1 (1 - T) of the core with T = 1 / (1 + ln K)
+    time: float         # s to come within 10 % after the injectors let go
+
+
+def core_recovery(design, line: OperatingPoint, ip_fingers: int, outputs: int = 4) -> Recovery:
+    """Settling of pg after the injectors let go: C of the pg line over the core's loop transconductance.
+
+    line is the fit of the 1x diode (diode_fingers fingers at its branch current). Every finger on pg is taken at
+    the diode's C_gg a finger: the 1x diode, the Kx device and the PNP feed in the reference, and the summing copy
+    and the sources in the tile. The decoupling is one group of units in each of the reference and the tile.
+    """
+    for name, value in (("gm", line.gm), ("cgg", line.cgg)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise SizingError(f"the line fit gives {name} = {value!r}")
+    if design.k < 2:
+        raise SizingError(f"k = {design.k!r} leaves the core no loop gain below one")
+    fingers = design.diode_fingers * (2 + design.k) + ip_fingers * (1 + outputs)
+    decap = 2 * design.decap_units * MIM_DENSITY * design.decap_side ** 2
+    capacitance = fingers * line.cgg / design.diode_fingers + decap
+    loop = 1 / (1 + math.log(design.k))
+    loop_gm = line.gm * (1 - loop)
+    return Recovery(fingers, capacitance, loop_gm, SETTLED * capacitance / loop_gm)
 
 
 def _budget(design, ip: float, ic: float, weights: Weights) -> list[list[str]]:
