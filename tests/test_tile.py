@@ -165,9 +165,11 @@ def test_source_area_limit():
         DistributionTile(sizes=dataclasses.replace(sizes, line_w=9.995))
 
 
-@pytest.mark.parametrize("field, value", [("copy_l", 2.5), ("copy_l", 1.995), ("copy_w", 9.0)])
-def test_copy_of_another_size(field, value):
-    DistributionTile(copy_w=10.0, copy_l=2.0)
+@pytest.mark.parametrize("field, offset", [("copy_l", 0.5), ("copy_l", -0.005), ("copy_w", -1.0)])
+def test_copy_of_another_size(field, offset):
+    sizes = ReferenceSizes.load()
+    DistributionTile(copy_w=sizes.line_w, copy_l=sizes.line_l)
+    value = round((sizes.line_l if field == "copy_l" else sizes.line_w) + offset, 3)
     with pytest.raises(CellError, match=f"{field} = {value}.*line's"):
         DistributionTile(**{field: value})
 

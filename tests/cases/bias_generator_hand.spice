@@ -2,18 +2,21 @@
 * Typed by hand from rusticbias/blocks/reference_sizes.toml and the connection lists of the reference and the
 * tile at commit 0218208; the generator's netlist was not copied. Sizes are per finger in um, and m= counts the
 * fingers or units of one kit device. Each self-cascode unit has its own inner node, named after the unit.
+* Edited by hand for the core of 16 fingers of 20/2 um with K = 8 (R_P of five 38.26 um segments, 28 I_P and
+* 4 I_C fingers a copy), from the sizes file that the sizing script wrote for it.
 
 .subckt bias_generator_hand vdd vss isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc3
 
 * REFERENCE: PTAT CORE
-Xmp1 pg pg vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=2 m=16
+Xmp1 pg pg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 m=16
 Xmn1s mn1_mid ng vss vss sky130_fd_pr__nfet_01v8 W=1 L=5 m=8
 Xmn1d pg ng mn1_mid vss sky130_fd_pr__nfet_01v8 W=16 L=8 m=8
-Xrp0 vdd rp_1 vss sky130_fd_pr__res_high_po_0p35 L=35.46
-Xrp1 rp_1 rp_2 vss sky130_fd_pr__res_high_po_0p35 L=35.46
-Xrp2 rp_2 rp_3 vss sky130_fd_pr__res_high_po_0p35 L=35.46
-Xrp3 rp_3 s vss sky130_fd_pr__res_high_po_0p35 L=35.46
-Xmpk k pg s s sky130_fd_pr__pfet_01v8 W=10 L=2 m=64
+Xrp0 vdd rp_1 vss sky130_fd_pr__res_high_po_0p35 L=38.26
+Xrp1 rp_1 rp_2 vss sky130_fd_pr__res_high_po_0p35 L=38.26
+Xrp2 rp_2 rp_3 vss sky130_fd_pr__res_high_po_0p35 L=38.26
+Xrp3 rp_3 rp_4 vss sky130_fd_pr__res_high_po_0p35 L=38.26
+Xrp4 rp_4 s vss sky130_fd_pr__res_high_po_0p35 L=38.26
+Xmpk k pg s s sky130_fd_pr__pfet_01v8 W=20 L=2 m=128
 Xmpkc ng pcb k vdd sky130_fd_pr__pfet_01v8 W=10 L=0.25 m=12
 Xmn2s mn2_mid ng vss vss sky130_fd_pr__nfet_01v8 W=1 L=5 m=8
 Xmn2d ng ng mn2_mid vss sky130_fd_pr__nfet_01v8 W=16 L=8 m=8
@@ -24,7 +27,7 @@ Xmnbs mnb_mid ng vss vss sky130_fd_pr__nfet_01v8 W=1 L=5 m=8
 Xmnbd pcb ng mnb_mid vss sky130_fd_pr__nfet_01v8 W=16 L=8 m=8
 
 * REFERENCE: CTAT PATH
-Xmpe e pg vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=2 m=16
+Xmpe e pg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 m=16
 Xq1 vss vss e sky130_fd_pr__pnp_05v5_W0p68L0p68
 Xma1 m1 e t vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 m=2
 Xma2 o1 f t vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 m=2
@@ -47,7 +50,7 @@ Xrz7 rz_7 rz_8 vss sky130_fd_pr__res_high_po_0p35 L=36.34
 Xrz8 rz_8 rz_9 vss sky130_fd_pr__res_high_po_0p35 L=36.34
 Xrz9 rz_9 rz_10 vss sky130_fd_pr__res_high_po_0p35 L=36.34
 Xrz10 rz_10 o1 vss sky130_fd_pr__res_high_po_0p35 L=36.34
-Xmc c mcg vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=2 m=16
+Xmc c mcg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 m=16
 Xmcc f pcb c vdd sky130_fd_pr__pfet_01v8 W=10 L=0.25 m=12
 Xrc0 f rc_1 vss sky130_fd_pr__res_xhigh_po_0p35 L=39.26
 Xrc1 rc_1 rc_2 vss sky130_fd_pr__res_xhigh_po_0p35 L=39.26
@@ -176,19 +179,19 @@ Xmpu97 pu98 vss pu97 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1
 Xmpu98 pu99 vss pu98 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1
 Xmpu99 sn vss pu99 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1
 
-* TILE: COPIES OF THE I_P LINE, 24 FINGERS EACH
-Xmpg_sum sc pg vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=2 m=24
-Xmpg_src0 isrc0 pg vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=2 m=24
-Xmpg_src1 isrc1 pg vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=2 m=24
-Xmpg_src2 isrc2 pg vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=2 m=24
-Xmpg_src3 isrc3 pg vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=2 m=24
+* TILE: COPIES OF THE I_P LINE, 28 FINGERS EACH
+Xmpg_sum sc pg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 m=28
+Xmpg_src0 isrc0 pg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 m=28
+Xmpg_src1 isrc1 pg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 m=28
+Xmpg_src2 isrc2 pg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 m=28
+Xmpg_src3 isrc3 pg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 m=28
 
-* TILE: COPIES OF THE M_C LINE, 8 FINGERS EACH
-Xmmcg_sum sc mcg vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=2 m=8
-Xmmcg_src0 isrc0 mcg vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=2 m=8
-Xmmcg_src1 isrc1 mcg vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=2 m=8
-Xmmcg_src2 isrc2 mcg vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=2 m=8
-Xmmcg_src3 isrc3 mcg vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=2 m=8
+* TILE: COPIES OF THE M_C LINE, 4 FINGERS EACH
+Xmmcg_sum sc mcg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 m=4
+Xmmcg_src0 isrc0 mcg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 m=4
+Xmmcg_src1 isrc1 mcg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 m=4
+Xmmcg_src2 isrc2 mcg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 m=4
+Xmmcg_src3 isrc3 mcg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 m=4
 
 * TILE: SUMMING CASCODE, DIODE AND SINKS
 Xmcas sum pcb sc vdd sky130_fd_pr__pfet_01v8 W=10 L=0.25 m=24
