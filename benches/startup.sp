@@ -18,6 +18,7 @@ Vsrc3 vdd isrc3 0.6
 .csparam tramp = {ramp}
 .control
 tran $&tmax $&tstop 0 $&tmax
+set numdgt=15
 wrdata outputs.dat i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3)
 echo "ramp_s = $&tramp"
 .endc

@@ -13,6 +13,7 @@ Vip vdd ip 0.6
 .control
 tran $&tmax $&tstop 0 $&tmax
 wrnodev settled.ic
+set numdgt=15
 wrdata waves.dat i(vip)
 .endc
 .end

@@ -15,6 +15,7 @@ Vic vdd ic 0.6
 op
 wrnodev operating.ic
 tran 0.02u 110u 0 0.1u
+set numdgt=15
 wrdata step.dat v(mcg) i(vic)
 .endc
 .end

@@ -15,6 +15,7 @@ Vic vdd ic 0.6
 .control
 tran $&tmax $&tstop 0 $&tmax
 wrnodev settled.ic
+set numdgt=15
 wrdata waves.dat i(vip) i(vic) v(mcg) v(pg) v(pcb)
 .endc
 .end

@@ -140,7 +140,11 @@ def stair_ends(window: float, holds) -> tuple[float, ...]:
 
 def transient_deck(setup: Setup, supplies, window: float = WINDOW, holds=None, temp: float | None = None,
                    netlist: Path | None = None, cell: str = CELL, held: dict[str, float] | None = None) -> str:
-    """Start-up from a 1 us supply ramp to the first supply, then a 1 us step to each next supply and a hold."""
+    """Start-up from a 1 us supply ramp to the first supply, then a 1 us step to each next supply and a hold.
+
+    The waves are written with 15 digits, because ngspice's steps can shrink below the nine digits of wrdata's
+    default and repeat a time, which the wave reader refuses.
+    """
     ends = stair_ends(window, holds_for(supplies) if holds is None else holds)
     corners = [(0.0, 0.0), (RAMP, supplies[0])]
     for end, before, after in zip(ends, supplies, supplies[1:]):
@@ -152,7 +156,7 @@ def transient_deck(setup: Setup, supplies, window: float = WINDOW, holds=None, t
             + f"Vdd vdd 0 PWL({wave})\n" + load(cell, held)
             + ".option method=gear maxord=2 reltol=1e-4\n"
             + f".control\n{temperature_line(temp)}tran {STEP:g} {ends[-1]:.9g} 0 {STEP:g}\nwrnodev final.ic\n"
-            + f"wrdata outputs.dat {currents}\n.endc\n.end\n")
+            + f"set numdgt=15\nwrdata outputs.dat {currents}\n.endc\n.end\n")
 
 
 def read_transient(folder: Path, supplies, window: float = WINDOW, holds=None) -> Transient:
