@@ -107,6 +107,7 @@ def test_deck_steps_the_supply(tmp_path):
     assert "tran 1e-06 0.000281 0 1e-06" in deck
     assert f".include {tmp_path / 'cells.spice'}" in deck
     assert "Vsrc3 vdd isrc3 0.6" in deck and "Vsnk0 isnk0 0 0.6" in deck
+    assert deck.index("set numdgt=15") < deck.index("wrdata outputs.dat")
 
 
 # READING
