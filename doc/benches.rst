@@ -828,3 +828,160 @@ benches added, for each corner C.
      - 9
      - 4.9 to 6.5
      - about 50
+
+Core of 16 fingers of 20/2 um with K = 8
+========================================
+
+The core now runs at about 3.1 nA a square (16 fingers of 20/2 um, K = 8,
+R_P of 195.2 kOhm, 28 I_P and 4 I_C fingers a copy), against about 6 nA for
+the first design (16 fingers of 10/2 um, K = 4, R_P of 145.0 kOhm, 24 and 8
+fingers). Every branch keeps its 0.5 uA, so the amplifier, Cc, Rz and the
+start-up are unchanged.
+
+Runs: the first design's figures are those of ``.ci/run`` on a clean clone
+of commit a5de6a9, and the new core's come from ``signoff run
+signoff/bias_generator.toml --only spec`` on the tree of commit e7267d9.
+Both are schematic items, and the worst point is given beside each figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - First design
+     - New core
+   * - line_sensitivity
+     - 4 %/V
+     - 0.987 (ff, -40 C, sinks)
+     - 1.04 (ff, -40 C, sinks)
+   * - temperature_drift
+     - 8 %
+     - 7.28 (ff, 1.95 V, sources)
+     - 2.81 (ss, 1.95 V, sources)
+   * - temperature_drift_card (stretch)
+     - 8 %
+     - 7.48 (ff, 1.2 V, sinks)
+     - 2.31 (ss, 1.2 V, sinks)
+   * - core_current
+     - 10 uA
+     - 4.53 (ff, 27 C)
+     - 4.62 (ff, -40 C)
+   * - output_mismatch, signoff's figure
+     - 4 %
+     - 2.57 (ss, -40 C)
+     - 2.36 (ss, -40 C)
+   * - output_mismatch, worst pair
+     - 4 %
+     - 2.79 (ss, -40 C, isnk2-isnk3)
+     - 2.56 (ss, -40 C, isnk3-isnk0)
+   * - output_compliance
+     - 3 %
+     - 1.72 (ss, -40 C, sinks)
+     - 1.70 (ss, -40 C, sinks)
+   * - startup_settling
+     - 50 us
+     - 32.62 (ss, -40 C, 1.2 V, 1 us)
+     - 19.43 (ff, 27 C, 1.2 V, 1 us)
+   * - startup_on
+     - 0.5 uA
+     - 0.816 (ss, 125 C, 1.2 V)
+     - 0.766 (ss, -40 C, 1.95 V, 1 ms), a false state (below)
+   * - startup_ripple
+     - 1 %
+     - 7.0e-6 (ff, 125 C, 1.95 V)
+     - 2.4e-5 (tt, 27 C, 1.8 V)
+   * - hand_deck_agreement
+     - 5 %
+     - 1.9e-5 (ss, -40 C)
+     - 1.3e-4 (ss, 125 C)
+   * - psrr_1mhz (stretch)
+     - 30 dB
+     - 13.41 (ss, -40 C, sinks)
+     - 13.65 (ss, -40 C, sinks)
+   * - absolute_current (stretch)
+     - 0.85 to 1.15 uA
+     - 0.816 to 1.141, 6 points outside
+     - 0.871 to 1.153, 2 points outside (ff, -40 C, 1.95 V)
+   * - CTAT loop phase margin (study)
+     - 60 degrees
+     - 72.5 ngspice, 73.0 card
+     - 68.5 ngspice, 64.8 card (ss, -40 C, 1.2 V)
+
+Every binding row that the first design met is met on the schematic by the
+new core, but startup_on and startup_settling at ss, -40 C, 1.95 V with the
+1 ms ramp pass a false state that the rows cannot see (below). The drift
+keeps 5.2 points of margin in the ngspice view. The CPU time of a
+start-up transient at ss, -40 C, 1.2 V rose from 4.1 s to 5.8 s. A core of
+32 fingers of 10/2 um with K = 8 (the same W/L) took 10.2 s, and its sizing
+run gave +1.93 % of drift by hand against -2.06 % here, so the 20/2 um
+fingers were taken to keep ``.ci/run`` inside its hour.
+
+.. list-table:: temperature_drift and temperature_drift_card of the new core, deviation_pct (sinks / sources)
+   :header-rows: 1
+
+   * - Corner
+     - Supply (V)
+     - tempco
+     - tempco_card
+   * - tt
+     - 1.2
+     - 2.20 / 2.53
+     - 1.63 / 1.22
+   * - tt
+     - 1.8
+     - 2.29 / 2.60
+     - 1.51 / 1.23
+   * - tt
+     - 1.95
+     - 2.31 / 2.61
+     - 1.49 / 1.24
+   * - ss
+     - 1.2
+     - 2.38 / 2.73
+     - 2.31 / 1.87
+   * - ss
+     - 1.8
+     - 2.47 / 2.80
+     - 2.20 / 1.78
+   * - ss
+     - 1.95
+     - 2.48 / 2.81
+     - 2.18 / 1.76
+   * - ff
+     - 1.2
+     - 2.01 / 2.33
+     - 2.01 / 1.46
+   * - ff
+     - 1.8
+     - 2.12 / 2.42
+     - 1.82 / 1.32
+   * - ff
+     - 1.95
+     - 2.14 / 2.44
+     - 1.79 / 1.30
+
+The drift of the new core is bowed: in the ngspice view the outputs peak
+near -15 C and fall to a minimum near 100 C, so the worst points lie inside
+the range. The sizing script's hand figures, taken at -40, 27 and 125 C only,
+match the bench there: -2.06 % for the sources at ff, 125 C, 1.8 V (the bench
+reads -2.06 %, 1.11885 against 1.14241 uA) and +1.78 % in the card view at
+ss, 125 C, 1.8 V (the bench reads +1.78 %, 0.90253 against 0.88677 uA). The
+bench's worst at ff, 1.8 V falls at 100 C (-2.42 %).
+
+False state after a slow ramp
+-----------------------------
+
+At ss, -40 C, 1.95 V the 1 ms ramp of the start-up bench ends in a state
+that the 1 us ramp does not reach: the outputs read 0.766 uA (sinks) and
+0.777 uA (sources) against 0.891 and 0.905 uA, flat to 1e-5 % over the last
+50 us. Re-run with ``wrnodev`` at the end, the state has M_C off (mcg at
+1.950 V), F at 2.560 V, 0.6 V above vdd, against E at 0.840 V, and the inner
+nodes of the res_xhigh_po chain of R_C at +/-5e9 V. The kit's body expression
+for res_xhigh_po raises the resistance with the voltage across it without
+bound, so ngspice found a solution with the chain all but open, and the
+amplifier then holds M_C off. It held for 3 ms more. With a largest step of
+0.5 us or 5 us in place of the bench's 2 us the same run settles in the live
+state, the first design settled there with both ramps, and a core of 32
+fingers of 10/2 um with K = 8 did too. The start-up rows judge the outputs
+only and pass this state, so it is listed in ``signoff/pending`` as
+``rusticbias:study:startup_false_state``.

@@ -31,8 +31,9 @@ from the settled state by more than 0.1 %.
 Phase margin
 ------------
 
-Run: ``python -m rusticbias.analysis.studies loop`` at commit b06caa6. Every
-one of the 36 points shows 60 degrees or more.
+Run: ``python -m rusticbias.analysis.studies loop`` at commit e7267d9, with the
+core of 16 fingers of 20/2 um and K = 8. Every one of the 36 points shows 60
+degrees or more.
 
 .. list-table::
    :header-rows: 1
@@ -47,73 +48,77 @@ one of the 36 points shows 60 degrees or more.
    * - tt
      - -40
      - 1.2 / 1.95
-     - 64.6 / 65.3
-     - 337 / 370
-     - 77.5 / 77.9
-     - 74.9 / 75.5
+     - 64.5 / 65.2
+     - 425 / 455
+     - 69.5 / 70.6
+     - 66.0 / 67.4
    * - tt
      - 27
      - 1.2 / 1.95
-     - 62.2 / 62.6
-     - 159 / 165
-     - 86.2 / 87.1
-     - 86.3 / 87.2
+     - 62.6 / 63.0
+     - 162 / 166
+     - 83.6 / 84.5
+     - 83.6 / 84.5
    * - tt
      - 125
      - 1.2 / 1.95
-     - 57.9 / 58.1
-     - 63 / 64
-     - 75.9 / 76.8
-     - 76.4 / 77.2
+     - 58.5 / 58.7
+     - 69 / 70
+     - 76.5 / 77.3
+     - 77.1 / 77.9
    * - ss
      - -40
      - 1.2 / 1.95
      - 69.2 / 70.4
-     - 308 / 340
-     - 76.6 / 76.7
-     - 73.8 / 74.1
+     - 385 / 414
+     - 68.5 / 69.3
+     - 64.8 / 65.9
    * - ss
      - 27
      - 1.2 / 1.95
-     - 67.0 / 67.5
-     - 146 / 151
-     - 86.4 / 87.2
-     - 86.5 / 87.3
+     - 67.5 / 68.0
+     - 147 / 152
+     - 83.8 / 84.7
+     - 83.9 / 84.7
    * - ss
      - 125
      - 1.2 / 1.95
-     - 62.9 / 63.1
-     - 59 / 60
-     - 81.1 / 81.9
-     - 81.6 / 82.4
+     - 63.5 / 63.7
+     - 66 / 67
+     - 81.5 / 82.3
+     - 82.3 / 83.0
    * - ff
      - -40
      - 1.2 / 1.95
-     - 59.0 / 59.4
-     - 361 / 395
-     - 79.5 / 80.2
-     - 77.2 / 78.2
+     - 58.9 / 59.3
+     - 460 / 493
+     - 71.8 / 73.1
+     - 68.6 / 70.2
    * - ff
      - 27
      - 1.2 / 1.95
-     - 56.4 / 56.7
-     - 174 / 180
-     - 86.8 / 87.8
-     - 86.8 / 87.8
+     - 56.8 / 57.1
+     - 178 / 184
+     - 84.0 / 85.1
+     - 84.1 / 85.1
    * - ff
      - 125
      - 1.2 / 1.95
-     - 49.3 / 49.4
-     - 66 / 67
+     - 50.6 / 50.8
+     - 73 / 74
      - 72.5 / 73.4
-     - 73.0 / 73.8
+     - 73.1 / 73.9
 
 The gain and crossover columns are those of the ngspice view; the card view
-differs from them by 0.5 dB and 4 % at most. The worst margin is 72.5
-degrees in the ngspice view and 73.0 degrees in the card view, both at ff,
-125 C, 1.2 V. At every point the M_C gate line moved by 0.04 to 0.36 mV after
-the 10 mV step and stayed within 0.01 uV over the last 20 us, so no point
-rings.
+differs from them by 0.3 dB and 3 % at most. The worst margin is 68.5 degrees
+in the ngspice view and 64.8 degrees in the card view, both at ss, -40 C,
+1.2 V. The first design (16 fingers of 10/2 um, K = 4) kept 72.5 and 73.0
+degrees at worst, at ff, 125 C, 1.2 V (run at commit b06caa6). The new core
+carries the same branch currents through an M_C of twice the gate (16 fingers
+of 20/2 um), and in the cold its crossover moved up towards node F's pole,
+from 308 to 385 kHz at ss, -40 C, 1.2 V. At every point the
+M_C gate line moved by 0.04 to 0.29 mV after the 10 mV step and stayed within
+0.01 uV over the last 20 us, so no point rings.
 
 Choice of Rz
 ------------
@@ -138,9 +143,10 @@ I_P gate line and the Miller capacitor's node to the amplifier's mirror node,
 so the loop needs to slew only the 10 to 20 mV between the two lines' final
 values, about 3 us, after the injectors let go.
 
-Run: ``python -m rusticbias.analysis.studies startup`` at commit b06caa6. A
-current has settled when it stays within 10 % of its final value. Each figure
-is counted from the end of the ramp.
+Run: ``python -m rusticbias.analysis.studies startup`` at commit e7267d9, with
+the core of 16 fingers of 20/2 um and K = 8, beside the first design's run at
+commit b06caa6. A current has settled when it stays within 10 % of its final
+value. Each figure is counted from the end of the ramp.
 
 .. list-table::
    :header-rows: 1
@@ -153,64 +159,70 @@ is counted from the end of the ramp.
      - I_C (uA)
      - I_P settles, 1 us ramp (us)
      - I_C settles, 1 us ramp (us)
+     - First design: I_P settles, I_C settles (us)
    * - ss
      - -40
      - 1.2
      - ngspice
-     - 0.407
-     - 0.510
-     - 35.1
-     - 25.3
+     - 0.441
+     - 0.512
+     - 23.6
+     - 33.1
+     - 35.1, 25.3
    * - tt
      - 27
      - 1.8
      - ngspice
-     - 0.492
+     - 0.494
      - 0.503
-     - 8.2
-     - 22.1
+     - 19.8
+     - 29.2
+     - 8.2, 22.1
    * - ff
      - 125
      - 1.2
      - ngspice
-     - 0.558
-     - 0.433
-     - 19.6
-     - 25.7
+     - 0.575
+     - 0.435
+     - 12.7
+     - 11.8
+     - 19.6, 25.7
    * - ff
      - 125
      - 1.95
      - ngspice
-     - 0.561
-     - 0.433
-     - 10.2
-     - 15.1
+     - 0.578
+     - 0.435
+     - 17.4
+     - 21.2
+     - 10.2, 15.1
    * - ff
      - 125
      - 1.2
      - card
-     - 0.558
-     - 0.544
-     - 19.6
-     - 28.7
+     - 0.575
+     - 0.547
+     - 12.7
+     - 16.5
+     - 19.6, 28.7
    * - ff
      - 125
      - 1.95
      - card
-     - 0.561
-     - 0.545
-     - 10.1
-     - 13.2
+     - 0.578
+     - 0.547
+     - 17.3
+     - 19.5
+     - 10.1, 13.2
 
 With a 1 ms ramp both currents had settled by the end of the ramp at every
-point, and the final values agree with the 1 us ramp's to the printed digit.
-The ripple over the last 50 us of every run is below 1e-5 %. The slowest
-figure, 35.1 us for I_P at ss, -40 C, 1.2 V, is not the CTAT loop. There the
-injectors turn on about 7 us after the ramp, hold the lines until about
-19 us (I_P overshoots to 2.4 uA), and I_P then undershoots to 0.26 uA and
-climbs back as the cascode bias line pcb settles from 0.10 V to 0.065 V. At
-that corner the cascode bias branch has run out of headroom, so pcb is driven
-only weakly while it discharges its decoupling and the cascode gates of the
-reference and the tile. All of these are within the
-50 us of the start-up row, which the block's own start-up bench judges at
-every corner, supply and ramp.
+point of this study, and the final values agree with the 1 us ramp's to the
+printed digit. The ripple over the last 50 us of every run is below 1.2e-5 %.
+The slowest figure of the new core, 33.1 us for I_C at ss, -40 C, 1.2 V, is
+within the 50 us of the start-up row, which the block's own start-up bench
+judges at every corner, supply and ramp (19.43 us at worst for the outputs).
+In the first design the slowest was 35.1 us for I_P at the same point, where
+the injectors held the lines until about 19 us and I_P then climbed back as
+the cascode bias line pcb settled through a bias branch that has run out of
+headroom. The card view at 125 C, where the margin was thin in the
+prototype, settles within 19.5 us.

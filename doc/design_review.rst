@@ -356,3 +356,44 @@ Findings
      - The centroid check of the library on the built line array and the
        drift row after extraction, with steps 9 to 12, pending as
        ``rusticbias:cell:line_array`` and ``rusticbias:cell:BiasGenerator``.
+   * - 32. The start-up budget leaves out the core's own recovery
+     - By hand, pg settles with C_pg over the core's loop transconductance,
+       46 us at ss, -40 C, 1.2 V for a core of 32 fingers with K = 8.
+     - high by hand, not borne out
+     - The sizing script prints the recovery term, 11.7 us at ss, -40 C for
+       the chosen core (36.2 pF on pg, g_loop 7.13 uS).
+     - Step 8, the start-up bench on the chosen core at all 54 points:
+       12.37 us at ss, -40 C, 1.2 V and 19.43 us at worst (ff, 27 C, 1.2 V,
+       1 us ramp), against 32.62 us for the first design
+       (``doc/startup_bench.rst``). The recovery term is tested in
+       ``tests/test_sizing.py``.
+   * - 33. The 0.25 uA core trades start-up against phase margin
+     - Half the branch currents with the same Cc slow every slew, and its
+       outputs overshot to 169 uA after a 1 us ramp.
+     - high
+     - The core keeps 0.5 uA a branch, so every branch current, Cc, Rz and
+       the start-up keep their sizes.
+     - Step 8, the loop study on the chosen core: 68.5 degrees at worst in
+       the ngspice view and 64.8 degrees in the card view, both at ss,
+       -40 C, 1.2 V (``doc/ctat_loop_gain.rst``).
+   * - 34. The reported second state is a diverged solve
+     - A core of 24 fingers with K = 8 read 1.15 mA of I_C at tt, 125 C,
+       which R_C cannot carry, and the sizing script went on.
+     - medium
+     - The script stops when a weight run has not settled or reads an I_P or
+       I_C past what the whole supply drives through R_P or R_C. The state
+       checks hold the supply current under twice its settled value.
+     - ``tests/test_sizing.py::test_diverged_24_finger_core_fails`` and the
+       cases beside it, and the supply ceiling cases of
+       ``tests/test_states.py``.
+   * - 35. More line fingers slow every bench
+     - 32 fingers with K = 8 take the lines from 272 instances of 10/2 um to
+       672.
+     - medium
+     - Every line device is drawn as fingers of 20/2 um: 16 for the 1x diode,
+       M_C and the PNP feed and 128 for the Kx device (the W/L of 32 and 256
+       fingers of 10/2 um), and 28 and 4 for each copy, as the sizing script
+       weighs them. The lines hold 336 instances.
+     - A start-up transient at ss, -40 C, 1.2 V took 4.1 s with the first
+       design, 10.2 s with 32 fingers of 10/2 um and 5.8 s with 16 fingers
+       of 20/2 um. ``.ci/run`` is timed on 2 cores in the closing note.

@@ -21,7 +21,7 @@ Ports
    * - vss
      - ground, substrate and the PNP's collector
    * - pg
-     - I_P gate line: a line finger (10/2 um) at this gate carries I_P / 16
+     - I_P gate line: a line finger (20/2 um) at this gate carries I_P / 16
    * - mcg
      - M_C gate line: a line finger at this gate carries I_C / 16
    * - pcb
@@ -31,14 +31,17 @@ Circuit
 -------
 
 PTAT core
-  The 1x diode MP1 (16 fingers of 10/2 um) sits on an NMOS self-cascode
-  mirror MN1. The Kx PMOS MPK (K = 4, 64 fingers) has R_P (res_high_po) from
+  The 1x diode MP1 (16 fingers of 20/2 um) sits on an NMOS self-cascode
+  mirror MN1. The Kx PMOS MPK (K = 8, 128 fingers) has R_P (res_high_po) from
   vdd to its source and its body tied to that source, and is cascoded by
   MPKC (12 fingers of 10/0.25 um, gate pcb) into the diode-connected stack
   MN2. Every NMOS of the block that copies the NMOS line is a unit of one
   self-cascode stack, 16/8 um over 1/5 um, and the mirror and its diode are
   eight units each, so the tail, the second-stage sink and the cascode-bias
-  sink are exact fractions of I_P.
+  sink are exact fractions of I_P. At 0.5 uA over 160 squares the diode runs
+  at about 3.1 nA a square, half the density of the first design (16 fingers
+  of 10/2 um with K = 4), and that took the worst drift on the schematic from
+  7.28 % to 2.81 %.
 
 Cascode bias
   A PMOS diode MPB (2/1 um) on eight stack units sets pcb. At ss, -40 C and
@@ -52,7 +55,7 @@ CTAT path
   NMOS input pair (two fingers of 10/0.5 um a side) works in weak
   inversion, with 2/0.15 um PMOS loads and a tail of two stack units. The
   second stage is a PMOS common source (two fingers of 4/0.15 um, four times
-  a load) into four stack units, and it drives M_C (16 fingers of 10/2 um)
+  a load) into four stack units, and it drives M_C (16 fingers of 20/2 um)
   and the tile's M_C copies. M_C reaches F through a cascode on pcb. The
   Miller network from the M_C gate line to the first-stage output is Cc
   (eleven 30 by 30 um cap_mim_m3_1 units, about 20 pF) in series with Rz of

@@ -13,7 +13,8 @@ Voltage Low Power Analogue Circuits Design, section 2.1, equation (1)): every
 branch holds at most one gate-source drop and one saturation drop, and a
 margin is V_DS - max(vdsat, 4 U_T) of a device fitted alone at its branch
 current and at the V_DS that its neighbours leave. The figures below are those
-of the run at commit b06caa6.
+of the run that wrote the sizes file of commit e7267d9, for the core of 16
+fingers of 20/2 um with K = 8.
 
 Headroom table
 --------------
@@ -56,8 +57,8 @@ Derived values
      - From
      - Value
    * - R_P
-     - (V_SG of the 1x diode - V_SG of the Kx PMOS) / 0.5 uA = (0.8676 - 0.7952) V / 0.5 uA
-     - 4 x 35.46 um of res_high_po, 145.0 kOhm
+     - (V_SG of the 1x diode - V_SG of the Kx PMOS) / 0.5 uA = (0.8330 - 0.7354) V / 0.5 uA
+     - 5 x 38.26 um of res_high_po, 195.2 kOhm
    * - R_C
      - V_EB / I_C = 0.7234 V / 0.5 uA
      - 5 x 39.26 um of res_xhigh_po, 1446.8 kOhm
@@ -66,13 +67,21 @@ Derived values
      - 11 x 36.34 um of res_high_po, 408.3 kOhm
    * - Weights
      - settled I_P(T) and I_C(T) at every corner, least worst drift over both views
-     - 24 line fingers on the I_P line and 8 on the M_C line per output (I_P share 0.746, 640 um2)
+     - 28 line fingers on the I_P line and 4 on the M_C line per output (I_P share 0.873, 1280 um2)
 
 The weights are even, because the tile centres each line's copies. The drift
 that the weights give by hand, from the settled currents at -40, 27 and
-125 C and 1.8 V, is -7.27 % at worst in the ngspice view (ff, 125 C) and
--6.87 % in the card view (ff, -40 C), against 8 %. The row itself is judged
-by the block's tempco bench over the whole sweep.
+125 C and 1.8 V, is -2.06 % at worst in the ngspice view (ff, 125 C) and
++1.78 % in the card view (ss, 125 C), against 8 %. The first design (16
+fingers of 10/2 um, K = 4, R_P of 145.0 kOhm, 24 and 8 fingers a copy) gave
+-7.27 % and -6.87 %. The row itself is judged by the block's tempco bench
+over the whole sweep.
+
+Each weight run must settle, and the script stops when a run reads an I_P or
+an I_C larger than the whole supply can drive through R_P or R_C. A core of
+24 fingers with K = 8 once read 1.15 mA of I_C at tt, 125 C, a diverged solve
+that the script took as a weight (``tests/test_sizing.py`` keeps that reading
+as a case that must fail).
 
 Saturation margins by hand
 --------------------------
@@ -111,14 +120,25 @@ Mismatch estimate
 
 Pairwise three sigma at -40 C from the kit's A_VT (3.36 mV um for nfet_01v8,
 5.86 mV um for pfet_01v8), 3 sqrt(2) (g_m/I) A_VT / sqrt(W L): sinks of
-12/10 um at 1 uA (g_m/I of 21.1 to 21.2 /V) 2.75 %, and sources of 640 um2
-2.08 %, both under the 3.2 % that leaves room for the scatter of a 40-sample
+12/10 um at 1 uA (g_m/I of 21.1 to 21.2 /V) 2.75 %, and sources of 1280 um2
+1.47 %, both under the 3.2 % that leaves room for the scatter of a 40-sample
 run against the 4 % row.
+
+Start-up recovery of the core
+-----------------------------
+
+After the injectors let go, pg settles with the time constant C_pg / g_loop,
+where g_loop = g_m1 (1 - T) and T = 1 / (1 + ln K) is the core's loop gain in
+weak inversion. At ss, -40 C the 300 line fingers on pg (the 1x diode, the Kx
+device, the PNP feed, the summing copy and the four sources, each at the 1x
+diode's C_gg a finger) and four decoupling units put 36.2 pF on pg, g_loop is
+7.13 uS, and the core comes within 10 % in 2.3 time constants, 11.7 us. The
+start-up budget of ``doc/startup_bench.rst`` adds this term.
 
 Against the schematic
 ---------------------
 
-Run: ``python -m rusticbias.analysis.studies nominal`` at commit b06caa6,
+Run: ``python -m rusticbias.analysis.studies nominal`` at commit e7267d9,
 after the sizing run. The schematic figures come from the reference alone,
 settled by a start-up transient and then solved from that state.
 
@@ -132,23 +152,23 @@ settled by a start-up transient and then solved from that state.
      - Tolerance
    * - I_P (uA)
      - 0.5000
-     - 0.4919
-     - -1.62 %
+     - 0.4943
+     - -1.14 %
      - 3 %
    * - I_C (uA)
      - 0.5000
-     - 0.5029
-     - +0.58 %
+     - 0.5032
+     - +0.65 %
      - 3 %
    * - one output (uA)
      - 1.0000
-     - 0.9893
-     - -1.07 %
+     - 0.9908
+     - -0.92 %
      - 3 %
    * - reference supply current (uA)
      - 2.875
-     - 2.891
-     - +0.55 %
+     - 2.901
+     - +0.91 %
      - 10 %
 
 The supply current of the schematic includes the start-up's pull-up chain
@@ -161,42 +181,42 @@ and sense device, which the hand sum leaves out, hence the wider tolerance.
      - Margin by hand (mV)
      - Margin in the schematic (mV)
    * - mn1 drain side
-     - +0.1
-     - +12.7
+     - +30.3
+     - +38.3
    * - mpk
-     - +157.9
-     - +107.1
+     - +131.0
+     - +77.1
    * - mpkc
      - +162.3
-     - +234.8
+     - +232.0
    * - mnb drain side
      - -122.7
-     - -72.8
+     - -73.6
    * - mpe
      - +277.4
-     - +281.9
+     - +280.2
    * - ma1
      - +39.1
-     - +107.0
+     - +103.7
    * - mt drain side
      - +163.9
-     - +108.0
+     - +106.9
    * - ms2
-     - +947.1
-     - +948.5
+     - +916.8
+     - +918.4
    * - mk2 drain side
-     - +0.1
-     - +2.2
+     - +30.3
+     - +31.3
    * - mc
      - +254.4
-     - +156.6
+     - +159.0
    * - mcc
      - -57.4
-     - +45.4
+     - +41.1
 
-Four devices agree within 30 mV. The other seven differ by 50 to 103 mV, all
+Four devices agree within 30 mV. The other seven differ by 49 to 99 mV, all
 in branches that hang on the collapsed cascode bias (mpk, mpkc, mnb, mc, mcc)
 or on the amplifier's common mode (ma1, mt). By hand the bias branch carries
 its full current with pcb at 0.050 V, where the schematic's bias branch limits
-itself with pcb at 0.065 V and moves the nodes around it. This is listed in
+itself with pcb at 0.061 V and moves the nodes around it. This is listed in
 ``signoff/pending`` as ``rusticbias:study:sizing_margins``.

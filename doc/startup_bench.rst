@@ -52,32 +52,55 @@ to 0.42/19 um the core still starts, but 18 of the 54 points settle later than
 Start-up against its budget
 ---------------------------
 
-The budget of the plan is the sense delay, plus the injector pulse, plus the
-slewing of Cc over the M_C line's remaining swing at the tail current. We
-compare it with the worst figure of the start-up bench, 32.62 us for the
-outputs at ss, -40 C, 1.2 V with a 1 us ramp.
+The budget is the sense delay, plus the injector pulse, plus the slewing of
+Cc over the M_C line's remaining swing at the tail current, plus the core's
+own recovery after the injectors let go (C_pg over g_m1 (1 - T), from the
+sizing script). We compare it with the start-up bench at ss, -40 C, 1.2 V
+with a 1 us ramp, the slowest point of the first design.
+
+The sense delay and the injector pulse come from a transient of the whole
+block at that point, run once with the dc bench's deck and the buffered sense
+signal sna written out (ngspice 45, trees of commits a5de6a9 and e7267d9):
+sna rose past 0.6 V 5.5 us after the ramp in both designs and fell back at
+18.4 us (first design) and 21.9 us (new core) after the start of the run.
 
 .. list-table::
    :header-rows: 1
 
    * - Term at ss, -40 C, 1.2 V
      - Source
-     - Time (us)
-   * - sense delay, ramp end until the injectors turn on
-     - reference start-up study, I_P line
-     - 7
-   * - injector pulse, until the preset and the injectors let go
-     - reference start-up study, I_P line
-     - 12
-   * - slewing of Cc (19.8 pF) over the 12 mV between the I_P and M_C lines' final values at the tail's 0.10 uA
+     - First design (us)
+     - New core (us)
+   * - sense delay, ramp end until sna rises
+     - block transient
+     - 5.5
+     - 5.5
+   * - injector pulse, until sna falls
+     - block transient
+     - 11.9
+     - 15.5
+   * - slewing of Cc (19.8 pF) over about 12 mV at the tail's 0.10 uA
      - hand calculation
      - 2.3
+     - 2.3
+   * - recovery of the core within 10 %
+     - sizing script (36.2 pF, 7.13 uS for the new core)
+     - not computed
+     - 11.7
    * - budget
      -
-     - 21.3
+     - 19.7 without the recovery term
+     - 35.0
+   * - start-up bench, outputs above 90 % for good
+     - ``startup_settling`` at this point
+     - 32.62
+     - 12.37
 
-The bench reads 11 us more than the budget. The difference is the cascode
-bias line: after the injectors let go, pcb settles from 0.10 V to 0.065 V
-through a bias branch that has run out of headroom at this corner, and I_P
-follows it (``doc/ctat_loop_gain.rst``). The budget has no term for it, and
-the next revision of the plan should add one.
+For the first design the bench read about 13 us more than the budget without a
+recovery term: after the injectors let go the cascode bias line pcb settled
+slowly through a bias branch that has run out of headroom, and I_P followed
+it. For the new core the budget with the recovery term reads almost three
+times the bench, because the bench asks only that each output stays above
+90 % of its final value, and the outputs of the new core overshoot through the
+injector pulse and never fall back below that line. Its slowest point is
+19.43 us at ff, 27 C, 1.2 V with the 1 us ramp, well inside the budget.
