@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from rusticbias.analysis import samples
+from rusticbias.analysis import benches, samples
 from rusticbias.analysis.benches import (BenchError, Setup, Solved, Transient, compare, operating_point,
                                          run_transient)
 from rusticbias.analysis.corners import Corner, header
@@ -126,9 +126,10 @@ class PlantedSample:
         self.first, self.restarted, self.startups = first, restarted, 0
         monkeypatch.setattr(samples, "nominal_state", lambda setup: samples.Nominal(LIVE, currents(), 7e-6))
         monkeypatch.setattr(samples, "operating_point", self.operating_point)
-        monkeypatch.setattr(samples, "run_transient", self.transient)
-        monkeypatch.setattr(samples, "stair_currents", lambda transient: None)
-        monkeypatch.setattr(samples, "compare", lambda *arguments: None)
+        monkeypatch.setattr(benches, "operating_point", self.operating_point)
+        monkeypatch.setattr(benches, "run_transient", self.transient)
+        monkeypatch.setattr(benches, "stair_currents", lambda transient: None)
+        monkeypatch.setattr(benches, "compare", lambda *arguments: None)
 
     def operating_point(self, setup, name, supply, state, **keywords):
         nodes = self.first if name == "sample" else self.restarted

@@ -94,9 +94,10 @@ class PlantedRuns:
         self.nodes, self.restart_nodes = nodes or {}, restart_nodes or {}
         self.unsettled, self.pin = unsettled, pin
         self.solves, self.startups = [], []
-        monkeypatch.setattr(tempco, "run_transient", self.transient)
+        monkeypatch.setattr(benches, "run_transient", self.transient)
+        monkeypatch.setattr(benches, "operating_point", self.operating_point)
         monkeypatch.setattr(tempco, "operating_point", self.operating_point)
-        monkeypatch.setattr(tempco, "compare", lambda *arguments: None)
+        monkeypatch.setattr(benches, "compare", lambda *arguments: None)
 
     def transient(self, setup, name, supplies, temp=None, **keywords):
         self.startups.append(temp)
@@ -175,7 +176,7 @@ def test_every_swept_point_is_reached_from_its_neighbour(slow_sweep):
 @pytest.mark.parametrize("temp", [-40.0, 125.0])
 def test_swept_point_agrees_with_its_own_start_up(slow_sweep, temp):
     setup, points = slow_sweep
-    restarted = tempco.restart(setup, temp, 2 * points[27.0].solved.pin)
+    restarted = tempco.restart(setup, temp, points[27.0].solved.pin)
     for name in OUTPUTS:
         assert points[temp].solved.currents[name] == pytest.approx(restarted.currents[name], rel=1e-3)
 

@@ -254,13 +254,29 @@ def operating_point(setup: Setup, name: str, supply: float, state: dict[str, flo
     return read_operating_point(folder, run_deck(deck, folder))
 
 
+def settled_point(setup: Setup, what: str, names: tuple[str, str] = ("settle", "op"), temp: float | None = None,
+                  held: dict[str, float] | None = None, settled_supply: float | None = None) \
+        -> tuple[Transient, Solved, Difference]:
+    """A start-up transient, and the operating point from its state held to it and to the live-state checks.
+
+    The supply ceiling of the checks is twice settled_supply, or twice the point's own supply current.
+    """
+    settled = run_transient(setup, names[0], (setup.vdd,), temp=temp, held=held)
+    stair_currents(settled)
+    solved = operating_point(setup, names[1], setup.vdd, settled.nodes, temp=temp, held=held)
+    difference = compare(solved.nodes, solved.currents, settled, what)
+    try:
+        check_live(solved.nodes, solved.pin, settled_supply or solved.pin, solved.log)
+    except StateMismatch as error:
+        raise BenchError(f"{what}: {error}") from error
+    return settled, solved, difference
+
+
 # BENCHES
 def dc_currents(setup: Setup) -> tuple[dict[str, float], Difference]:
     """Each output at the operating point, and its largest difference from a settled start-up at the same point."""
-    settled = run_transient(setup, "settle", (setup.vdd,))
-    stair_currents(settled)
-    solved = operating_point(setup, "op", setup.vdd, settled.nodes)
-    return solved.currents, compare(solved.nodes, solved.currents, settled, f"operating point at {setup.vdd:g} V")
+    _, solved, difference = settled_point(setup, f"operating point at {setup.vdd:g} V")
+    return solved.currents, difference
 
 
 def core_current(pin: float, currents: dict[str, float]) -> float:
@@ -279,14 +295,7 @@ def core_current(pin: float, currents: dict[str, float]) -> float:
 
 def supply_figure(setup: Setup) -> tuple[float, Solved]:
     """Core current of the block at the settled operating point, held to the settled state and the live checks."""
-    settled = run_transient(setup, "settle", (setup.vdd,))
-    stair_currents(settled)
-    solved = operating_point(setup, "op", setup.vdd, settled.nodes)
-    compare(solved.nodes, solved.currents, settled, f"operating point at {setup.vdd:g} V")
-    try:
-        check_live(solved.nodes, solved.pin, solved.pin, solved.log)
-    except StateMismatch as error:
-        raise BenchError(f"operating point at {setup.vdd:g} V: {error}") from error
+    _, solved, _ = settled_point(setup, f"operating point at {setup.vdd:g} V")
     return core_current(solved.pin, solved.currents), solved
 
 

@@ -3,8 +3,7 @@ import re
 from dataclasses import dataclass
 
 from ..spice import run_deck
-from .benches import (HELD, BenchError, Setup, compare, includes, load, operating_point, run_transient,
-                      stair_currents, temperature_line)
+from .benches import HELD, BenchError, Setup, includes, load, settled_point
 from .post import OUTPUTS
 from .states import STATE_LIMIT, StateMismatch, check_live, probe_name
 from .studies import nodeset
@@ -122,28 +121,15 @@ def restart(setup: Setup, sweep: Sweep, pin: float, settled_supply: float) -> di
     """The block with one output held at pin, from a start-up of its own, held to the live-state checks."""
     holder = pin if sweep.output.startswith("isnk") else setup.vdd - pin
     tag = f"{sweep.output}_{pin * 1000:.0f}mV"
-    held = {sweep.output: holder}
-    settled = run_transient(setup, f"settle_{tag}", (setup.vdd,), held=held)
-    stair_currents(settled)
-    solved = operating_point(setup, f"op_{tag}", setup.vdd, settled.nodes, held=held)
-    compare(solved.nodes, solved.currents, settled, f"{sweep.output} held at {pin:g} V")
-    try:
-        check_live(solved.nodes, solved.pin, settled_supply, solved.log)
-    except StateMismatch as error:
-        raise BenchError(f"{sweep.output} at {pin:g} V, solved from its own start-up: {error}") from error
+    _, solved, _ = settled_point(setup, f"{sweep.output} at {pin:g} V, solved from its own start-up",
+                                 (f"settle_{tag}", f"op_{tag}"), held={sweep.output: holder},
+                                 settled_supply=settled_supply)
     return solved.currents
 
 
 def sweeps(setup: Setup) -> tuple[dict[str, dict[float, float]], list[str]]:
     """Every output's current at every pin voltage, and a line for each point that had to start up again."""
-    settled = run_transient(setup, "settle", (setup.vdd,))
-    stair_currents(settled)
-    room = operating_point(setup, "op", setup.vdd, settled.nodes)
-    compare(room.nodes, room.currents, settled, f"operating point at {setup.vdd:g} V")
-    try:
-        check_live(room.nodes, room.pin, room.pin, room.log)
-    except StateMismatch as error:
-        raise BenchError(f"operating point at {setup.vdd:g} V: {error}") from error
+    settled, room, _ = settled_point(setup, f"operating point at {setup.vdd:g} V")
 
     probes = (probe_name(settled.nodes, "f"), probe_name(settled.nodes, "e"))
     folder = setup.folder / "sweeps"

@@ -7,7 +7,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .benches import BenchError, Setup, Solved, compare, operating_point, run_transient, stair_currents
+from .benches import BenchError, Setup, Solved, operating_point, settled_point
 from .post import OUTPUTS
 from .states import StateMismatch, check_live
 
@@ -80,15 +80,7 @@ def settle_nominal(setup: Setup, folder: Path, header: str) -> Nominal:
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "header.spice"
     path.write_text(header)
-    nominal = Setup(folder, path, setup.netlist, setup.vdd)
-    settled = run_transient(nominal, "settle", (setup.vdd,))
-    stair_currents(settled)
-    solved = operating_point(nominal, "op", setup.vdd, settled.nodes)
-    compare(solved.nodes, solved.currents, settled, "nominal operating point")
-    try:
-        check_live(solved.nodes, solved.pin, solved.pin, solved.log)
-    except StateMismatch as error:
-        raise BenchError(f"nominal operating point: {error}") from error
+    _, solved, _ = settled_point(Setup(folder, path, setup.netlist, setup.vdd), "nominal operating point")
     return Nominal(solved.nodes, solved.currents, solved.pin)
 
 
@@ -129,14 +121,8 @@ def solve_sample(setup: Setup) -> tuple[Solved, str]:
     except StateMismatch as error:
         reason = str(error)
 
-    settled = run_transient(setup, "settle", (setup.vdd,))
-    stair_currents(settled)
-    solved = operating_point(setup, "sample_settled", setup.vdd, settled.nodes)
-    compare(solved.nodes, solved.currents, settled, "sample operating point")
-    try:
-        check_live(solved.nodes, solved.pin, nominal.pin, solved.log)
-    except StateMismatch as error:
-        raise BenchError(f"the sample, solved from its own start-up: {error}") from error
+    _, solved, _ = settled_point(setup, "the sample, solved from its own start-up", ("settle", "sample_settled"),
+                                 settled_supply=nominal.pin)
     return solved, f"its own start-up ({reason})"
 
 

@@ -1,8 +1,7 @@
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
-from .benches import BenchError, Setup, Solved, compare, operating_point, run_transient, stair_currents
+from .benches import BenchError, Setup, Solved, operating_point, settled_point
 from .card import card_wrapper
 from .post import OUTPUTS
 from .states import StateMismatch, check_live
@@ -54,17 +53,11 @@ def drift_figures(currents: dict[float, dict[str, float]], reference: float = RE
 
 
 # SOLVES
-def restart(setup: Setup, temp: float, ceiling: float) -> Solved:
+def restart(setup: Setup, temp: float, settled_supply: float) -> Solved:
     """A point solved from a start-up transient of its own, held to the settled state and the live-state checks."""
     tag = f"{temp:g}".replace("-", "m")
-    settled = run_transient(setup, f"settle_{tag}", (setup.vdd,), temp=temp)
-    stair_currents(settled)
-    solved = operating_point(setup, f"op_{tag}_settled", setup.vdd, settled.nodes, temp=temp)
-    compare(solved.nodes, solved.currents, settled, f"operating point at {temp:g} C")
-    try:
-        check_live(solved.nodes, solved.pin, ceiling / 2, solved.log)
-    except StateMismatch as error:
-        raise BenchError(f"{temp:g} C, solved from its own start-up: {error}") from error
+    _, solved, _ = settled_point(setup, f"{temp:g} C, solved from its own start-up",
+                                 (f"settle_{tag}", f"op_{tag}_settled"), temp=temp, settled_supply=settled_supply)
     return solved
 
 
@@ -77,19 +70,12 @@ def step(setup: Setup, temp: float, state: dict[str, float], settled_supply: flo
         return Point(temp, solved, "nodeset")
     except StateMismatch as error:
         reason = str(error)
-    return Point(temp, restart(setup, temp, 2 * settled_supply), f"start-up ({reason})")
+    return Point(temp, restart(setup, temp, settled_supply), f"start-up ({reason})")
 
 
 def sweep(setup: Setup) -> list[Point]:
     """The settled block at 27 C and every temperature of the sweep, stepping outwards from it."""
-    settled = run_transient(setup, "settle", (setup.vdd,), temp=REFERENCE)
-    stair_currents(settled)
-    room = operating_point(setup, "op_27", setup.vdd, settled.nodes, temp=REFERENCE)
-    compare(room.nodes, room.currents, settled, f"operating point at {REFERENCE:g} C")
-    try:
-        check_live(room.nodes, room.pin, room.pin, room.log)
-    except StateMismatch as error:
-        raise BenchError(f"{REFERENCE:g} C: {error}") from error
+    _, room, _ = settled_point(setup, f"{REFERENCE:g} C", ("settle", "op_27"), temp=REFERENCE)
 
     points = [Point(REFERENCE, room, "settled start-up")]
     for branch in BRANCHES:
