@@ -510,10 +510,15 @@ repeated fingers. The two netlists agree within 1.9e-5 % everywhere (4.95e-6
 the hand deck whose summing diode has L = 8 um instead of 10 um: the sinks
 then read 23.5 % apart and the sources stay within 0.5 %.
 
-The fault ``rp_halved`` builds R_P from two of its four segments. The
-crosscheck then read 69.0 to 92.6 % on every output at every point, and the
-tempco bench 8.84 to 10.39 %, so both ``hand_deck_agreement`` and
-``temperature_drift`` catch it.
+With the first design the fault ``rp_halved`` built R_P from two of its
+four segments. The crosscheck then read 69.0 to 92.6 % on every output at
+every point, and the tempco bench 8.84 to 10.39 %, so both
+``hand_deck_agreement`` and ``temperature_drift`` caught it. With the core of
+16 fingers of 20/2 um and K = 8 (five segments) the patch draws each segment
+at half its length instead. The crosscheck reads 84.1 to 97.7 %, but the
+drift stays at 4.02 to 6.24 %, inside 8 %, so the entry on
+``temperature_drift`` stands in ``signoff/pending`` (run: ``signoff run
+signoff/bias_generator.toml --only faults`` on the tree of commit 3ec0c19).
 
 Hand comparisons
 ----------------

@@ -141,9 +141,11 @@ Findings
      - A second fault entry gated by ``hand_deck_agreement``, which the halved
        resistor misses by about 40 %. The design is not weakened to widen the
        first margin.
-     - Step 7, both fault entries. Pending as
-       ``rusticbias:fault:rp_halved_drift`` and
-       ``rusticbias:fault:rp_halved_crosscheck``.
+     - Step 7, both fault entries. With the first design the drift entry
+       read 8.84 to 10.39 % and the cross-check 69.0 to 92.6 %. With the core
+       of step 8 the halved R_P leaves the drift at 6.24 % at worst, so only
+       ``rp_halved_crosscheck`` catches it (84.1 to 97.7 %) and the drift
+       entry stands in ``signoff/pending``, as finding 9 foresaw.
    * - 10. CI time
      - Each plain ngspice start loads the models in 4.4 s, about 46 CPU-minutes
        in all. The sign-off does not reload the library for every run, and a
