@@ -1,4 +1,7 @@
-from .blocks import BiasGenerator
+from dataclasses import replace
+
+from .blocks import BiasGenerator, CurrentReference, DistributionTile, ReferenceSizes
+from .blocks.arrays import LineArray, SinkArray, StackArray
 from .cell import Cell
 from .composites import (BulkDrivenPair, BulkDrivenQfgPair, CommonCentroidPair, MirrorArray, QuasiFloatingGate,
                          SelfCascode)
@@ -31,6 +34,48 @@ def qfg_p() -> QuasiFloatingGate:
     """
     return QuasiFloatingGate(name="qfg_p", w=5.0, l=0.3, fingers=4, off_w=0.42, off_l=2.0,
                              cap_w=13.995, cap_l=13.99, input="in", drain="d", source="s", body="in")
+
+
+def _sizes(**changes) -> ReferenceSizes:
+    return replace(ReferenceSizes.load(), **changes)
+
+
+def line_array_cells() -> list[LineArray]:
+    """The block's line array and three of other sizes: long fingers, short fingers and six rows."""
+    cells = [LineArray()]
+    for name, rows, changes in [
+        ("line_array_w10_l4", 0, dict(line_w=10.0, line_l=4.0, diode_fingers=4, source_ip_fingers=4,
+                                     source_ic_fingers=4)),
+        ("line_array_w16_l0p5", 0, dict(line_w=16.0, line_l=0.5, diode_fingers=4, source_ip_fingers=36,
+                                        source_ic_fingers=4)),
+        ("line_array_w2p5_l16_r6", 6, dict(line_w=2.5, line_l=16.0, diode_fingers=8, source_ip_fingers=4,
+                                           source_ic_fingers=4)),
+    ]:
+        sizes = _sizes(**changes)
+        cells.append(LineArray(name=name, rows_count=rows, reference=CurrentReference(name=f"{name}_ref", sizes=sizes),
+                               tile=DistributionTile(name=f"{name}_tile", sizes=sizes)))
+    return cells
+
+
+def stack_array_cells() -> list[StackArray]:
+    """The block's stack array and two of other sizes, one with an odd unit count in each half."""
+    cells = [StackArray()]
+    for name, changes in [
+        ("stack_array_w4_l2", dict(stack_drain_w=4.0, stack_drain_l=2.0, stack_source_w=0.5, stack_source_l=4.0,
+                                   mirror_units=4, bias_sink_units=2, tail_units=2, stage2_sink_units=2)),
+        ("stack_array_w20_l1", dict(stack_drain_w=20.0, stack_drain_l=1.0, stack_source_w=2.0, stack_source_l=2.0,
+                                    mirror_units=6, bias_sink_units=4, tail_units=2, stage2_sink_units=2)),
+    ]:
+        cells.append(StackArray(name=name, reference=CurrentReference(name=f"{name}_ref", sizes=_sizes(**changes))))
+    return cells
+
+
+def sink_array_cells() -> list[SinkArray]:
+    """The block's sink array and two of other sink sizes."""
+    cells = [SinkArray()]
+    for name, w, l in [("sink_array_w24_l6", 24.0, 6.0), ("sink_array_w8_l15", 8.0, 15.0)]:
+        cells.append(SinkArray(name=name, tile=DistributionTile(name=f"{name}_tile", sink_w=w, sink_l=l)))
+    return cells
 
 
 def signoff_cells() -> list[Cell]:
@@ -101,7 +146,7 @@ def signoff_cells() -> list[Cell]:
                   inner=BulkDrivenPair(name="bulk_pair_bare", w=2.0, l=0.5, fingers=2, ring=False)),
         WellTie(name="welltie_p", kind="ptap", length=5.0, net="vss"),
         WellTie(name="welltie_n", kind="ntap", length=5.0, net="vdd"),
-    ]
+    ] + line_array_cells() + stack_array_cells() + sink_array_cells()
 
 
 def schematic_cells() -> list[Cell]:

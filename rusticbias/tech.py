@@ -111,6 +111,16 @@ SKY130_RULES = {
     "tap.nwell_space": 0.13,
     "nwell.ntap_enclosure": 0.18,
     "via2.size": 0.2,
+    "via2.space": 0.2,
+    "via2.enclosure": 0.04,          # by met2
+    "via2.enclosure_ends": 0.085,
+    "met3.via2_enclosure": 0.065,
+    "met3.width": 0.3,
+    "met3.space": 0.3,
+    "li1.min_area": 0.0561,
+    "met1.min_area": 0.083,
+    "met2.min_area": 0.0676,
+    "met3.min_area": 0.24,
     "ring.gap": 0.4,                 # inner bounding box to the ring implant, more than psdm.1 and nsdm.1
     "via3.size": 0.2,
     "via3.space": 0.2,

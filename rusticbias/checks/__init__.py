@@ -16,6 +16,8 @@ class Gate:
     x: float
     device: str  # drain and source nets joined, or one net for a dummy
     dummy: bool
+    y: float = 0.0  # centre of the channel
+    gate: str = ""  # net of the gate track, where read
 
 
 def _boxes(cell: gdstk.Cell, layer: str) -> list[tuple[float, float, float, float]]:
@@ -69,6 +71,17 @@ def read_gates(path: Path) -> list[Gate]:
                 return names.pop() if names else f"track_{centre[1]:.3f}"
         raise LayoutCheckError(f"mcon at ({centre[0]:.3f}, {centre[1]:.3f}) lands on no met1 track")
 
+    def gate_net(centre: float, diff_top: float) -> str:
+        # The li1 strap from the gate's poly contact up to its gate track
+        for strap in straps:
+            if strap[0] < centre < strap[2] and diff_top < strap[1] < diff_top + 1.0:
+                above = [cut for cut in cuts if cut[0] >= strap[0] - 1e-6 and cut[2] <= strap[2] + 1e-6
+                         and cut[1] >= strap[1] - 1e-6 and cut[3] <= strap[3] + 1e-6]
+                if len(above) != 1:
+                    raise LayoutCheckError(f"gate strap at x = {centre:.3f} has {len(above)} track contacts")
+                return track_net(above[0])
+        raise LayoutCheckError(f"gate at x = {centre:.3f} has no strap to a gate track")
+
     gates = []
     for diff in diffusions:
         columns = []
@@ -89,7 +102,8 @@ def read_gates(path: Path) -> list[Gate]:
             if not left or not right:
                 raise LayoutCheckError(f"gate at x = {centre:.3f} lacks a diffusion contact on one side")
             nets = sorted({left[-1], right[0]})
-            gates.append(Gate(centre, "+".join(nets), len(nets) == 1))
+            gates.append(Gate(centre, "+".join(nets), len(nets) == 1, (diff[1] + diff[3]) / 2,
+                              gate_net(centre, diff[3])))
     if not gates:
         raise LayoutCheckError(f"{path} holds no gate")
     return sorted(gates, key=lambda gate: gate.x)
@@ -119,6 +133,49 @@ def check_common_centroid(gates: list[Gate], tolerance: float = 1.0) -> dict[str
     worst = max(offsets, key=lambda device: abs(offsets[device]))
     if abs(offsets[worst]) > tolerance + 1e-9:
         raise LayoutCheckError(f"device {worst} is {offsets[worst]:+.2f} gate pitches off the row centre "
+                               f"(at most {tolerance})")
+    return offsets
+
+
+def array_centroid_offsets(gates: list[Gate]) -> dict[str, float]:
+    """Each device's gate centroid from the centre of all gates, in gate pitches along the rows.
+
+    A device is one gate net with one pair of diffusion nets, so that copies on two lines
+    with the same drain count apart.
+    """
+    if len(gates) < 2:
+        raise LayoutCheckError("an array needs two gates or more")
+    rows: dict[float, list[float]] = {}
+    for gate in gates:
+        rows.setdefault(round(gate.y, 3), []).append(gate.x)
+    spacings = [b - a for xs in rows.values() for a, b in zip(sorted(xs), sorted(xs)[1:])]
+    if not spacings:
+        raise LayoutCheckError("no row of the array holds two gates")
+    pitch = median(spacings)
+    if pitch <= 0:
+        raise LayoutCheckError("gates overlap")
+    centre_x = (min(gate.x for gate in gates) + max(gate.x for gate in gates)) / 2
+    centre_y = (min(gate.y for gate in gates) + max(gate.y for gate in gates)) / 2
+    devices: dict[str, list[Gate]] = {}
+    for gate in gates:
+        if not gate.dummy:
+            devices.setdefault(f"{gate.gate}:{gate.device}", []).append(gate)
+    if not devices:
+        raise LayoutCheckError("an array holds only dummies")
+    offsets = {}
+    for device, members in sorted(devices.items()):
+        dx = sum(gate.x for gate in members) / len(members) - centre_x
+        dy = sum(gate.y for gate in members) / len(members) - centre_y
+        offsets[device] = (dx * dx + dy * dy) ** 0.5 / pitch
+    return offsets
+
+
+def check_array_centroid(gates: list[Gate], tolerance: float = 1.0) -> dict[str, float]:
+    """Fails where a device's centroid lies more than the tolerance (in gate pitches) from the array's centre."""
+    offsets = array_centroid_offsets(gates)
+    worst = max(offsets, key=lambda device: offsets[device])
+    if offsets[worst] > tolerance + 1e-9:
+        raise LayoutCheckError(f"device {worst} is {offsets[worst]:.2f} gate pitches from the array's centre "
                                f"(at most {tolerance})")
     return offsets
 
@@ -194,6 +251,45 @@ def latchup_misses(path: Path, reach: float | None = None) -> list[str]:
             misses.append(f"{rule}: {kind}-diffusion ({x0:.3f}, {y0:.3f}) to ({x1:.3f}, {y1:.3f}) "
                           f"lies over {reach:g} um from a tap")
     return misses
+
+
+# WELL EDGES
+def _edge_distance(box: tuple[float, float, float, float], start, end) -> float:
+    """Distance from a box to one edge of a Manhattan polygon."""
+    (ax, ay), (bx, by) = start, end
+    dx = max(0.0, min(ax, bx) - box[2], box[0] - max(ax, bx))
+    dy = max(0.0, min(ay, by) - box[3], box[1] - max(ay, by))
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def well_edge_margins(path: Path) -> dict[str, float]:
+    """Least distance from each real device's channels to the edge of the n-well that holds them, by device.
+
+    A device is named as in array_centroid_offsets. Fails where a real channel of p-diffusion
+    lies in no n-well, or where the layout holds no channel in an n-well at all.
+    """
+    cell = _read_top(path)
+    wells = _merged(_polygons(cell, "nwell"))
+    channels = gdstk.boolean(gdstk.boolean(_polygons(cell, "poly"), _polygons(cell, "diff"), "and"),
+                             _polygons(cell, "psdm"), "and")
+    margins: dict[str, float] = {}
+    for gate in read_gates(path):
+        if gate.dummy:
+            continue
+        held = [channel for channel in channels if gdstk.inside([(gate.x, gate.y)], [channel])[0]]
+        if not held:
+            continue
+        (x0, y0), (x1, y1) = held[0].bounding_box()
+        around = [well for well in wells if gdstk.inside([(gate.x, gate.y)], [well])[0]]
+        device = f"{gate.gate}:{gate.device}"
+        if not around:
+            raise LayoutCheckError(f"the channel of {device} at ({gate.x:.3f}, {gate.y:.3f}) lies in no n-well")
+        distance = min(_edge_distance((x0, y0, x1, y1), tuple(points[index - 1]), tuple(points[index]))
+                       for points in [around[0].points] for index in range(len(points)))
+        margins[device] = min(distance, margins.get(device, distance))
+    if not margins:
+        raise LayoutCheckError(f"{path} holds no channel in an n-well")
+    return margins
 
 
 # SEPARATE WELLS

@@ -91,10 +91,38 @@ def draw_mos_row(layout: Layout, tech: Technology, polarity: str, w: float, l: f
     """
     if len(diffusion_nets) != len(gate_nets) + 1:
         raise ValueError("a MOS row needs one more diffusion column than gates")
+    fingers = [(diffusion_nets[index], net, diffusion_nets[index + 1]) for index, net in enumerate(gate_nets)]
+    return draw_finger_row(layout, tech, polarity, w, l, fingers, body, track_order=track_order)
+
+
+def finger_islands(fingers: list[tuple[str, str, str]]) -> list[list[tuple[str, str, str]]]:
+    """Splits a row of (left, gate, right) fingers where a finger's left net differs from its neighbour's right."""
+    islands: list[list[tuple[str, str, str]]] = []
+    for index, finger in enumerate(fingers):
+        if index == 0 or finger[0] != fingers[index - 1][2]:
+            islands.append([])
+        islands[-1].append(finger)
+    return islands
+
+
+def draw_finger_row(layout: Layout, tech: Technology, polarity: str, w: float, l: float,
+                    fingers: list[tuple[str, str, str]], body: str, track_order: list[str] | None = None,
+                    gate_order: list[str] | None = None, straps: bool = True) -> RowTracks:
+    """Draws a row of (left, gate, right) fingers on shared diffusion, broken where two nets meet.
+
+    Neighbouring fingers share a diffusion column where their nets agree, and elsewhere the
+    diffusion ends and a new island starts at the diffusion spacing. Gate tracks sit above
+    the row and diffusion tracks below it, one per net. Without straps, the tracks of one net
+    are left for the caller to join.
+    """
+    if not fingers:
+        raise ValueError("a MOS row needs one finger or more")
     rule = tech.rule
     cut = rule("licon.size")
     gate_space = rule("licon.gate_space")
-    end_length = rule("licon.diff_enclosure") + cut + gate_space
+    enclosure = rule("licon.diff_enclosure")
+    end_length = enclosure + cut + gate_space
+    gate_nets = [gate for _, gate, _ in fingers]
 
     # Diffusion between gates of different nets is stretched so that their poly pads keep apart.
     pad = max(l, PAD_WIDTH)
@@ -103,22 +131,29 @@ def draw_mos_row(layout: Layout, tech: Technology, polarity: str, w: float, l: f
         inner = max(inner, rule("poly.space") + pad - l)
     inner = snap(inner)
 
-    # COLUMNS AND GATES
-    gates = []
-    columns = [snap(rule("licon.diff_enclosure") + cut / 2)]
-    left = snap(end_length)
-    for index in range(len(gate_nets)):
-        gates.append(left)
-        right = snap(left + l)
-        if index < len(gate_nets) - 1:
-            columns.append(snap(right + inner / 2))
-            left = snap(right + inner)
-        else:
-            columns.append(snap(right + gate_space + cut / 2))
-    diff_right = snap(columns[-1] + cut / 2 + rule("licon.diff_enclosure"))
+    # COLUMNS, GATES AND ISLANDS
+    gates: list[float] = []
+    columns: list[tuple[float, str]] = []
+    islands: list[tuple[float, float]] = []
+    start = 0.0
+    for island in finger_islands(fingers):
+        columns.append((snap(start + enclosure + cut / 2), island[0][0]))
+        left = snap(start + end_length)
+        for index, (_, _, right_net) in enumerate(island):
+            gates.append(left)
+            right = snap(left + l)
+            if index < len(island) - 1:
+                columns.append((snap(right + inner / 2), right_net))
+                left = snap(right + inner)
+            else:
+                columns.append((snap(right + gate_space + cut / 2), right_net))
+        end = snap(columns[-1][0] + cut / 2 + enclosure)
+        islands.append((start, end))
+        start = snap(end + rule("diff.space"))
+    diff_right = islands[-1][1]
 
-    gate_order = list(dict.fromkeys(gate_nets))
-    diffusion_order = list(dict.fromkeys(track_order or diffusion_nets))
+    gate_order = list(dict.fromkeys((gate_order or []) + gate_nets))
+    diffusion_order = list(dict.fromkeys((track_order or []) + [net for _, net in columns]))
     gate_tracks = {net: gate_track_height(w, tech, k) for k, net in enumerate(gate_order)}
     diffusion_tracks = {net: diffusion_track_height(k) for k, net in enumerate(diffusion_order)}
     body_track = body_track_height(len(diffusion_order))
@@ -130,14 +165,14 @@ def draw_mos_row(layout: Layout, tech: Technology, polarity: str, w: float, l: f
     track_x0 = snap(-0.15)
     track_x1 = snap(diff_right + 0.15)
 
-    layout.rect("diff", 0, 0, diff_right, w)
+    for x0, x1 in islands:
+        layout.rect("diff", x0, 0, x1, w)
 
     # DIFFUSION CONTACTS
-    for xc, net in zip(columns, diffusion_nets):
-        cut_column(layout, "licon", xc, rule("licon.diff_enclosure"), w - rule("licon.diff_enclosure"),
-                   cut, rule("licon.space"))
+    for xc, net in columns:
+        cut_column(layout, "licon", xc, enclosure, w - enclosure, cut, rule("licon.space"))
         bottom = diffusion_tracks[net] - cut / 2 - 0.04
-        layout.rect("li1", xc - cut / 2, bottom, xc + cut / 2, w - rule("licon.diff_enclosure") + 0.08, net)
+        layout.rect("li1", xc - cut / 2, bottom, xc + cut / 2, w - enclosure + 0.08, net)
         layout.rect("mcon", xc - cut / 2, diffusion_tracks[net] - cut / 2,
                     xc + cut / 2, diffusion_tracks[net] + cut / 2, net)
 
@@ -190,7 +225,7 @@ def draw_mos_row(layout: Layout, tech: Technology, polarity: str, w: float, l: f
     all_tracks = (list(gate_tracks.items()) + list(diffusion_tracks.items())
                   + [(body, track) for track in tap_tracks])
     joined = [net for net in dict.fromkeys(net for net, _ in all_tracks)
-              if sum(1 for other, _ in all_tracks if other == net) > 1]
+              if straps and sum(1 for other, _ in all_tracks if other == net) > 1]
     via = rule("via1.size")
     strap_x = {net: snap(track_x1 + 0.25 + k * STRAP_PITCH) for k, net in enumerate(joined)}
     for net, yc in all_tracks:
