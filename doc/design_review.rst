@@ -355,9 +355,10 @@ Findings
      - medium
      - The layout is organised by matching, with every PMOS on pg and mcg in
        one line array, common-centroid on each line.
-     - The centroid check of the library on the built line array and the
-       drift row after extraction, with steps 9 to 12, pending as
-       ``rusticbias:cell:line_array`` and ``rusticbias:cell:BiasGenerator``.
+     - The centroid check of the library on the built line array, which
+       finds every device within 0.01 gate pitch of the centre
+       (``tests/test_arrays.py``, ``doc/layout.rst``), and the drift row
+       after extraction, pending as ``rusticbias:cell:BiasGenerator``.
    * - 32. The start-up budget leaves out the core's own recovery
      - By hand, pg settles with C_pg over the core's loop transconductance,
        46 us at ss, -40 C, 1.2 V for a core of 32 fingers with K = 8.

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from dataclasses import dataclass, field
 from functools import cached_property
@@ -42,6 +43,7 @@ class RowSpec:
     l: float
     track_order: tuple[str, ...]
     gate_order: tuple[str, ...]
+    field: str = "finger width"  # the size that sets w, for a refusal
 
 
 # PATTERNS
@@ -78,7 +80,7 @@ def with_dummies(fingers: list[Finger], body: str) -> list[Finger]:
 
 def point_symmetric(upper: list[RowSpec]) -> list[RowSpec]:
     """The whole array from its upper half, nearest row first: each lower row is its upper row turned about the centre."""
-    lower = [RowSpec(mirrored(row.fingers), row.w, row.l, row.track_order, row.gate_order) for row in upper]
+    lower = [dataclasses.replace(row, fingers=mirrored(row.fingers)) for row in upper]
     return list(reversed(lower)) + list(upper)
 
 
@@ -190,7 +192,8 @@ def wire_array(layout: Layout, rows: list[PlacedRow], rail: str, kind: str, name
 
 
 # SLOT ROWS
-def slot_rows(units: list[Unit], source: str, body: str, w: float, l: float, rows: int) -> list[RowSpec]:
+def slot_rows(units: list[Unit], source: str, body: str, w: float, l: float, rows: int,
+              field: str = "finger width") -> list[RowSpec]:
     """Rows of two-finger slots around each drain, sources shared, in point symmetry about the centre.
 
     Each unit gives a quarter of its fingers to the upper half as slots, spread along the
@@ -207,7 +210,7 @@ def slot_rows(units: list[Unit], source: str, body: str, w: float, l: float, row
         for instance in part:
             unit = by_name[instance]
             fingers += [(source, unit.gate, unit.drain), (unit.drain, unit.gate, source)]
-        upper.append(RowSpec(tuple(with_dummies(fingers, body)), w, l, tracks, gates))
+        upper.append(RowSpec(tuple(with_dummies(fingers, body)), w, l, tracks, gates, field))
     return point_symmetric(upper)
 
 
@@ -238,8 +241,11 @@ def stack_rows(units: list[Unit], source: str, body: str, drain_size: tuple[floa
     middles = tuple(middle_net(unit.instance) for unit in units)
     drains = tuple(dict.fromkeys(unit.drain for unit in units))
     gates = tuple(dict.fromkeys(unit.gate for unit in units)) + (body,)
-    upper = [RowSpec(tuple(with_dummies(source_row, body)), *source_size, (source,) + middles, gates),
-             RowSpec(tuple(with_dummies(drain_row, body)), *drain_size, drains + middles, gates)]
+    # The drain-side row ends on middle nets, so its dummies stand on body islands with a body track.
+    upper = [RowSpec(tuple(with_dummies(source_row, body)), *source_size, (source,) + middles, gates,
+                     "stack_source_w"),
+             RowSpec(tuple(with_dummies(drain_row, body)), *drain_size, drains + middles + (body,), gates,
+                     "stack_drain_w")]
     return point_symmetric(upper)
 
 
@@ -283,11 +289,14 @@ class _MatchedArray(Cell):
     def _check_rows(self) -> None:
         """Refuses a finger that the row's tap rows cannot keep within latch-up reach."""
         for row in self.rows():
-            widest = max_finger_width(self.tech, len(row.gate_order), len(row.track_order))
+            diffusions = dict.fromkeys(row.track_order + tuple(net for left, _, right in row.fingers
+                                                               for net in (left, right)))
+            gates = dict.fromkeys(row.gate_order + tuple(gate for _, gate, _ in row.fingers))
+            widest = max_finger_width(self.tech, len(gates), len(diffusions))
             if row.w > widest + 1e-9:
-                raise CellError(type(self).__name__, "finger width", row.w,
-                                f"at most {widest:g} um in a row of {len(row.gate_order)} gate tracks and "
-                                f"{len(row.track_order)} diffusion tracks, because the tap rows below and above "
+                raise CellError(type(self).__name__, row.field, row.w,
+                                f"at most {widest:g} um for a finger in a row of {len(gates)} gate tracks and "
+                                f"{len(diffusions)} diffusion tracks, because the tap rows below and above "
                                 f"it must keep the whole finger within latch-up reach")
 
     def _refuse_unmatched(self, field: str, sizes: set) -> None:
@@ -300,8 +309,8 @@ def _check_quarters(kind: str, field: str, counts: dict[str, int], step: int) ->
     for instance, count in counts.items():
         if count % step:
             raise CellError(kind, field, f"{instance}: {count}",
-                            f"a multiple of {step} fingers, so that each half of the array holds "
-                            f"whole slots of every device turned about the centre")
+                            f"a multiple of {step}, so that each half of the array holds the same "
+                            f"share of every device, turned about the centre")
 
 
 @dataclass(frozen=True, kw_only=True)
@@ -332,6 +341,9 @@ class LineArray(_MatchedArray):
         for instance, cell, nets in group:
             if nets[2] != self.rail or nets[3] != self.rail:
                 raise CellError(kind, instance, nets, f"source and body on {self.rail}")
+        sizes = self.reference.sizes
+        _check_quarters(kind, "sizes", {name: getattr(sizes, name) for name in
+                                        ("diode_fingers", "source_ip_fingers", "source_ic_fingers")}, 4)
         _check_quarters(kind, "fingers", {unit.instance: unit.fingers for unit in self.units()}, 4)
         if self.rows_count % 2:
             raise CellError(kind, "rows_count", self.rows_count, "an even number, so that the rows pair about the centre")
@@ -370,7 +382,7 @@ class LineArray(_MatchedArray):
 
     def rows(self) -> list[RowSpec]:
         cell = self.group()[0][1]
-        return slot_rows(self.units(), self.rail, self.rail, cell.w, cell.l, self.row_count())
+        return slot_rows(self.units(), self.rail, self.rail, cell.w, cell.l, self.row_count(), "line_w")
 
 
 @dataclass(frozen=True, kw_only=True)
@@ -408,7 +420,7 @@ class SinkArray(_MatchedArray):
 
     def rows(self) -> list[RowSpec]:
         sinks = self.sinks
-        return slot_rows(self.units(), self.rail, sinks.body, sinks.finger_w, sinks.unit_l, 2)
+        return slot_rows(self.units(), self.rail, sinks.body, sinks.finger_w, sinks.unit_l, 2, "sink_w / 4")
 
 
 @dataclass(frozen=True, kw_only=True)
@@ -436,6 +448,9 @@ class StackArray(_MatchedArray):
         for instance, cell, nets in group:
             if not isinstance(cell, SelfCascode) or nets[2] != self.rail or nets[3] != self.rail:
                 raise CellError(kind, instance, nets, f"a self-cascode stack with source and body on {self.rail}")
+        sizes = self.reference.sizes
+        _check_quarters(kind, "sizes", {name: getattr(sizes, name) for name in
+                                        ("mirror_units", "bias_sink_units", "tail_units", "stage2_sink_units")}, 2)
         _check_quarters(kind, "units", {unit.instance: unit.fingers for unit in self.units()}, 2)
         self._check_rows()
 

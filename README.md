@@ -179,6 +179,20 @@ Every operating point and AC run of the studies starts from the settled state of
 
 Every swept point must pass the live-state checks of `rusticbias.analysis.states.check_live`: |V(F) - V(E)| within 50 mV, a supply current above zero and below twice the settled one, and no gmin or source stepping in its log. A point that fails is solved again from a start-up transient of its own, and the bench exits non-zero if it still fails. doc/benches.rst gives the method and the figures. The card view (`rusticbias.analysis.card.card_header`) puts the model card's tc1 and tc2 on every res_xhigh_po body, which ngspice 45 drops. Its factor reads ngspice's `temper`, so it also follows a temperature set inside a run. Its subcircuits must come before the kit's includes, because ngspice keeps the first definition of a subcircuit.
 
+## Matched arrays
+
+The block's layout is organised by matching, and three array cells set every output current. Each takes its devices from the block itself, so its SPICE view instances the block's own cells under the block's instance names and nets.
+
+| cell | class | devices | area (um2) |
+|---|---|---|---|
+| line_array | `LineArray(reference, tile)` | every PMOS on pg and mcg: the 1x diode, the emitter feed, M_C, the tile's summing copies and its four sources | 15157 |
+| stack_array | `StackArray(reference)` | every NMOS self-cascode unit on ng: both mirror stacks, the cascode-bias sink, the tail and the second-stage sink | 10259 |
+| sink_array | `SinkArray(tile)` | the tile's summing diode and its four sinks | 2536 |
+
+A quarter of each device's fingers is spread along the upper half of the array, and the lower half is the upper half turned about the centre, so every device has its centroid on the array's centre. The line and sink arrays use slots of two fingers around a drain with the sources shared, and the stack array a source-side and a drain-side row in each half. Every row has a dummy at each end, and each array has one ring (an n-tap ring in one n-well for the lines). The common source and body is fed at the array's centre through a met2 spine and a met3 pin, and every other net leaves through a met2 column and a met2 pin above the ring. `rusticbias.checks.check_array_centroid` reads the gates back from a built GDS and fails a device whose centroid lies more than one gate pitch from the centre, and `rusticbias.checks.well_edge_margins` gives each PMOS device's distance to its well edge. A finger count that cannot split into equal halves, or a finger too tall for the tap rows under the row's tracks, is refused. doc/layout.rst gives the patterns, the wiring and the rail drops by hand.
+
+`rusticbias.routing` draws the arrays' wiring: straight tracks on li1, met1, met2 and met3, via stacks between any two of them at the kit's enclosures, and pins and labels. It refuses a track of zero length, a diagonal or too narrow one, and any other layer.
+
 ## Guard rings and well ties
 
 Every matched group sits in its own closed tap ring, so that substrate noise and minority carriers reach its devices alike. `CommonCentroidPair`, `MirrorArray`, `BulkDrivenPair` and `BulkDrivenQfgPair` draw their ring by default (`ring=False` leaves it to a `GuardRing` around them). The ring is tap of one licon row (0.41 um), with licons, li1, mcons and met1 all the way round, and stands 0.4 um outside the group's implants, which clears psdm.1 and nsdm.1. Its met1 pin runs along the bottom side.
@@ -219,7 +233,7 @@ The project needs Python 3.11, ngspice 45, Magic, Netgen, KLayout and the sky130
 
 | path | contents |
 |---|---|
-| rusticbias/ | the library (`tech`, `cell`, `geometry`, `primitives`, `composites`, `rings`, `blocks`, `checks`, `analysis`, `views`, `spice`, `catalog`) |
+| rusticbias/ | the library (`tech`, `cell`, `geometry`, `routing`, `primitives`, `composites`, `rings`, `blocks`, `checks`, `analysis`, `views`, `spice`, `catalog`) |
 | studies/ | ngspice decks of the reference's studies |
 | benches/ | ngspice decks of the specification's benches |
 | signoff/bias_generator.toml | the sign-off configuration, its list of cells, benches and fault entries |
