@@ -2,6 +2,7 @@ from dataclasses import replace
 
 from .blocks import BiasGenerator, CurrentReference, DistributionTile, ReferenceSizes
 from .blocks.arrays import LineArray, SinkArray, StackArray
+from .blocks.groups import CascodeArray, CtatAmplifier, KxArray, PnpCell, ResistorFrames, StartUp
 from .cell import Cell
 from .composites import (BulkDrivenPair, BulkDrivenQfgPair, CommonCentroidPair, MirrorArray, QuasiFloatingGate,
                          SelfCascode)
@@ -78,6 +79,34 @@ def sink_array_cells() -> list[SinkArray]:
     return cells
 
 
+def group_cells() -> list[Cell]:
+    """The block's other device groups, each with a test cell of other sizes."""
+    kx_line = next(cell for cell in line_array_cells() if cell.name == "line_array_w10_l4")
+    amplifier = _sizes(input_w=4.0, input_l=1.0, input_fingers=4, load_w=1.0, load_l=0.5, stage2_w=2.0,
+                       stage2_l=0.3, stage2_fingers=3)
+    cascodes = _sizes(cascode_w=4.0, cascode_l=0.5, cascode_fingers=5, bias_w=1.0, bias_l=2.0)
+    resistors = _sizes(rp_w=1.41, rp_l=10.0, rp_segments=2, rc_w=0.69, rc_l=5.0, rc_segments=3, rz_w=2.85,
+                       rz_l=3.0, rz_segments=1)
+    startup = _sizes(pullup_count=30, pullup_w=0.5, pullup_l=0.5, sense_w=1.0, sense_l=0.5, injector_w=1.0,
+                     injector_l=1.0, inverter_p_w=1.0, inverter_p_l=0.3, inverter_n_w=0.5, inverter_n_l=0.5,
+                     gate_n_w=4.0, gate_p_w=8.0, gate_l=0.3)
+    return [
+        KxArray(),
+        KxArray(name="kx_array_w10_l4", line=kx_line, rows_count=2),
+        CtatAmplifier(),
+        CtatAmplifier(name="ctat_amplifier_w4_l1", reference=CurrentReference(name="amp_w4_ref", sizes=amplifier)),
+        CascodeArray(),
+        CascodeArray(name="cascodes_w4_l0p5", reference=CurrentReference(name="cascodes_w4_ref", sizes=cascodes),
+                     tile=DistributionTile(name="cascodes_w4_tile", sizes=cascodes)),
+        ResistorFrames(),
+        ResistorFrames(name="resistors_wide", reference=CurrentReference(name="resistors_wide_ref", sizes=resistors)),
+        PnpCell(),
+        PnpCell(name="ctat_pnp_w3p40", reference=CurrentReference(name="pnp_w3p40_ref", pnp_size="W3p40L3p40")),
+        StartUp(),
+        StartUp(name="startup_30", reference=CurrentReference(name="startup_30_ref", sizes=startup)),
+    ]
+
+
 def signoff_cells() -> list[Cell]:
     """Every cell that the sign-off configuration lists."""
     return [mirror_4to1()] + [
@@ -146,7 +175,7 @@ def signoff_cells() -> list[Cell]:
                   inner=BulkDrivenPair(name="bulk_pair_bare", w=2.0, l=0.5, fingers=2, ring=False)),
         WellTie(name="welltie_p", kind="ptap", length=5.0, net="vss"),
         WellTie(name="welltie_n", kind="ntap", length=5.0, net="vdd"),
-    ] + line_array_cells() + stack_array_cells() + sink_array_cells()
+    ] + line_array_cells() + stack_array_cells() + sink_array_cells() + group_cells()
 
 
 def schematic_cells() -> list[Cell]:

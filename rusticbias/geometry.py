@@ -101,12 +101,13 @@ class Layout:
         self.marks.append(mark)
         return mark
 
-    def place(self, other: "Layout", dx: float, dy: float, pins: bool = False) -> None:
-        """Copies the shapes of another layout, and its pins and labels where asked."""
+    def place(self, other: "Layout", dx: float, dy: float, pins: bool = False, labels: bool | None = None) -> None:
+        """Copies the shapes of another layout, and its pins and labels where asked (labels with the pins unless told)."""
         self.shapes.extend(shape.moved(dx, dy) for shape in other.shapes)
         self.marks.extend(mark.moved(dx, dy) for mark in other.marks)
         if pins:
             self.pins.extend(pin.moved(dx, dy) for pin in other.pins)
+        if pins if labels is None else labels:
             self.labels.extend(text.moved(dx, dy) for text in other.labels)
 
     def mirrored(self) -> "Layout":
@@ -116,6 +117,19 @@ class Layout:
         copy.pins = [Pin(pin.net, pin.layer, _mirrored_rect(pin.rect)) for pin in self.pins]
         copy.labels = [Label(text.net, text.layer, -text.x, text.y) for text in self.labels]
         copy.marks = [Mark(mark.text, _mirrored_rect(mark.rect)) for mark in self.marks]
+        return copy
+
+    def renamed(self, nets: dict[str, str], prefix: str = "") -> "Layout":
+        """A copy with its nets renamed, and every net not in the map given the prefix."""
+        def name(net):
+            return None if net is None else nets.get(net, f"{prefix}{net}")
+
+        copy = Layout(self.tech)
+        copy.shapes = [Rect(s.layer, s.x0, s.y0, s.x1, s.y1, name(s.net)) for s in self.shapes]
+        copy.pins = [Pin(name(pin.net), pin.layer, Rect(pin.rect.layer, pin.rect.x0, pin.rect.y0, pin.rect.x1,
+                                                          pin.rect.y1, name(pin.rect.net))) for pin in self.pins]
+        copy.labels = [Label(name(text.net), text.layer, text.x, text.y) for text in self.labels]
+        copy.marks = list(self.marks)
         return copy
 
     def bbox(self, layers: set[str] | None = None) -> tuple[float, float, float, float]:

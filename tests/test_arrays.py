@@ -59,8 +59,15 @@ def local(net: str) -> str:
 
 
 def signature(device: dict, rename=lambda net: net) -> tuple:
-    drain, gate, source, body = (rename(net) for net in device["nets"])
-    return device["model"], round(device["w"], 6), round(device["l"], 6), gate, frozenset((drain, source)), body
+    """Model, size and nets, with drain and source (or a resistor's two ends) in either order."""
+    nets = [rename(net) for net in device["nets"]]
+    size = tuple(round(value, 6) if value is not None else None for value in (device["w"], device["l"]))
+    if len(nets) == 4:
+        drain, gate, source, body = nets
+        return device["model"], *size, gate, frozenset((drain, source)), body
+    if "res_" in device["model"]:
+        return device["model"], *size, frozenset(nets[:2]), *nets[2:]
+    return device["model"], *size, *nets
 
 
 # DEVICES AGAINST THE BLOCK

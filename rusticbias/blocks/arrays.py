@@ -13,6 +13,7 @@ from ..routing import label, pin, track, via_stack
 from ..tech import snap
 from .reference import CurrentReference
 from .tile import DistributionTile
+from .wiring import WiredBlock
 
 Finger = tuple[str, str, str]  # left diffusion, gate, right diffusion
 
@@ -44,6 +45,7 @@ class RowSpec:
     track_order: tuple[str, ...]
     gate_order: tuple[str, ...]
     field: str = "finger width"  # the size that sets w, for a refusal
+    bare_free: bool = True  # every finger net has a track, none is a bare series node
 
 
 # PATTERNS
@@ -90,31 +92,42 @@ class PlacedRow:
     tracks: RowTracks
     dy: float
     nets: list[tuple[str, float]]  # every met1 track of the row, placed
+    channels: list[tuple[float, float, float, float, str, bool]]  # x0, y0, x1, y1, gate net, dummy
 
 
-def draw_rows(layout: Layout, tech, polarity: str, rows: list[RowSpec], body: str) -> list[PlacedRow]:
-    """Places rows centred on x = 0 with their gate centres symmetric about y = 0."""
+def draw_rows(layout: Layout, tech, polarity: str, rows: list[RowSpec], body: str, symmetric: bool = True,
+              bare: frozenset[str] = frozenset()) -> list[PlacedRow]:
+    """Places rows centred on x = 0, with their gate centres symmetric about y = 0 or stacked about it."""
     drawn = []
     for row in rows:
         part = Layout(tech)
         tracks = draw_finger_row(part, tech, polarity, row.w, row.l, list(row.fingers), body,
-                                 track_order=list(row.track_order), gate_order=list(row.gate_order), straps=False)
+                                 track_order=list(row.track_order), gate_order=list(row.gate_order), straps=False,
+                                 bare=bare)
         outline = part.bbox({shape.layer for shape in part.shapes} - {"nwell"})
         dx = snap(-(tracks.x0 + tracks.x1) / 2)
         centre = row.w / 2
         drawn.append((part, tracks, dx, centre - outline[1], outline[3] - centre))
 
-    # Gate centres at +-y, the innermost pair first
-    half = len(rows) // 2
-    heights = [0.0] * half
-    for index in range(half):
-        _, _, _, below, above = drawn[half + index]
-        if index == 0:
-            heights[0] = snap((below + above + ROW_GAP) / 2 + 0.0025)
-        else:
-            _, _, _, below_in, above_in = drawn[half + index - 1]
-            heights[index] = snap(heights[index - 1] + max(above_in + below, below_in + above) + ROW_GAP + 0.0025)
-    centres = [-height for height in reversed(heights)] + heights
+    if symmetric:
+        # Gate centres at +-y, the innermost pair first
+        half = len(rows) // 2
+        heights = [0.0] * half
+        for index in range(half):
+            _, _, _, below, above = drawn[half + index]
+            if index == 0:
+                heights[0] = snap((below + above + ROW_GAP) / 2 + 0.0025)
+            else:
+                _, _, _, below_in, above_in = drawn[half + index - 1]
+                heights[index] = snap(heights[index - 1] + max(above_in + below, below_in + above) + ROW_GAP
+                                      + 0.0025)
+        centres = [-height for height in reversed(heights)] + heights
+    else:
+        centres = [0.0]
+        for (_, _, _, _, above), (_, _, _, below, _) in zip(drawn, drawn[1:]):
+            centres.append(snap(centres[-1] + above + below + ROW_GAP))
+        middle = snap((centres[0] - drawn[0][3] + centres[-1] + drawn[-1][4]) / 2)
+        centres = [snap(centre - middle) for centre in centres]
 
     placed = []
     for (part, tracks, dx, _, _), row, centre in zip(drawn, rows, centres):
@@ -127,19 +140,34 @@ def draw_rows(layout: Layout, tech, polarity: str, rows: list[RowSpec], body: st
         nets = list(shifted.gate.items()) + list(shifted.diffusion.items()) + [(body, shifted.body)]
         if shifted.top_body is not None:
             nets.append((body, shifted.top_body))
-        placed.append(PlacedRow(shifted, dy, nets))
+        channels = [(snap(x + dx), dy, snap(x + dx + row.l), snap(dy + row.w), gate, left == gate == right)
+                    for x, (left, gate, right) in zip(tracks.gates, row.fingers)]
+        placed.append(PlacedRow(shifted, dy, nets, channels))
     return placed
 
 
-def wire_array(layout: Layout, rows: list[PlacedRow], rail: str, kind: str, name: str) -> None:
-    """Joins each net's tracks across the rows, rings the array and brings the nets out as pins.
+@dataclass(frozen=True)
+class Exits:
+    """Where the nets of a wired group leave it: met2 columns ending above the ring, and the rail's met3 lead."""
+
+    columns: dict[str, float]
+    top: float                      # every column ends here
+    lead: tuple[float, float]       # outer end of the rail's met3 lead
+    outer: tuple[float, float, float, float]  # the ring's outer edge
+
+
+def wire_array(layout: Layout, rows: list[PlacedRow], rail: str, kind: str, name: str,
+               ring_net: str | None = None) -> Exits:
+    """Joins each net's tracks across the rows, rings the group and brings every net out above the ring.
 
     Every net but the rail has a met2 column at one side of the rows, each track reaching
     its column in met1. The rail (the common source and body) has a wide met2 spine at
     x = 0 and is fed through a met3 lead at y = 0, the array's centre, so that no row
-    sits farther from the feed than its pair.
+    sits farther from the feed than its pair. The ring is on the rail unless another net
+    is given, and only a ring on the rail is joined to the lead.
     """
     tech = layout.tech
+    ring_net = ring_net or rail
     nets = list(dict.fromkeys(net for row in rows for net, _ in row.nets if net != rail))
     left_edge = min(row.tracks.x0 for row in rows)
     right_edge = max(row.tracks.x1 for row in rows)
@@ -165,7 +193,7 @@ def wire_array(layout: Layout, rows: list[PlacedRow], rail: str, kind: str, name
             track(layout, "met1", net, (x, y), (end, y), TRACK_HEIGHT)
             via_stack(layout, net, x, y, "met1", "met2")
             reach.setdefault(net, []).append(y)
-    spine = reach[rail]
+    spine = reach[rail] + [0.0]
     layout.rect("met2", -RAIL_WIDTH / 2, min(spine) - 0.2, RAIL_WIDTH / 2, max(spine) + 0.2, rail)
     for net, x in columns.items():
         heights = reach[net]
@@ -173,22 +201,46 @@ def wire_array(layout: Layout, rows: list[PlacedRow], rail: str, kind: str, name
 
     # RING
     group_mark(layout, name, kind)
-    outer = draw_ring(layout, tech, layout.bbox(), kind, rail)
+    outer = draw_ring(layout, tech, layout.bbox(), kind, ring_net)
 
-    # PINS ABOVE THE RING
-    top = snap(outer[3] + 0.3)
+    # COLUMNS OVER THE RING
+    top = snap(outer[3] + 0.3 + PIN_LENGTH)
     for net, x in columns.items():
         bottom = min(reach[net]) - 0.2
-        layout.rect("met2", x - COLUMN_WIDTH / 2, bottom, x + COLUMN_WIDTH / 2, top + PIN_LENGTH, net)
-        pin(layout, net, "met2", x - COLUMN_WIDTH / 2, top, x + COLUMN_WIDTH / 2, top + PIN_LENGTH)
+        layout.rect("met2", x - COLUMN_WIDTH / 2, bottom, x + COLUMN_WIDTH / 2, top, net)
 
     # RAIL FEED AT THE CENTRE
-    ring_x = snap(outer[0] + 0.205)
     start = snap(outer[0] - 0.3 - PIN_LENGTH)
     via_stack(layout, rail, 0.0, 0.0, "met2", "met3")
-    via_stack(layout, rail, ring_x, 0.0, "met1", "met3", horizontal=False)
+    if ring_net == rail:
+        via_stack(layout, rail, snap(outer[0] + 0.205), 0.0, "met1", "met3", horizontal=False)
     track(layout, "met3", rail, (start, 0.0), (0.0, 0.0), LEAD_WIDTH)
-    pin(layout, rail, "met3", start, -LEAD_WIDTH / 2, start + PIN_LENGTH, LEAD_WIDTH / 2)
+    return Exits(columns, top, (start, 0.0), outer)
+
+
+def add_pins(layout: Layout, exits: Exits, rail: str, ports: tuple[str, ...]) -> None:
+    """A met2 pin at the top of each port's column and a met3 pin at the end of the rail's lead."""
+    for net, x in exits.columns.items():
+        if net in ports:
+            pin(layout, net, "met2", x - COLUMN_WIDTH / 2, exits.top - PIN_LENGTH, x + COLUMN_WIDTH / 2, exits.top)
+    start, y = exits.lead
+    if rail in ports:
+        pin(layout, rail, "met3", start, y - LEAD_WIDTH / 2, start + PIN_LENGTH, y + LEAD_WIDTH / 2)
+
+
+def check_rows(kind: str, tech, rows: list[RowSpec]) -> None:
+    """Refuses a finger that the row's tap rows cannot keep within latch-up reach."""
+    for row in rows:
+        diffusions = dict.fromkeys(row.track_order + tuple(net for left, _, right in row.fingers
+                                                           for net in (left, right) if net in row.track_order
+                                                           or row.bare_free))
+        gates = dict.fromkeys(row.gate_order + tuple(gate for _, gate, _ in row.fingers))
+        widest = max_finger_width(tech, len(gates), len(diffusions))
+        if row.w > widest + 1e-9:
+            raise CellError(kind, row.field, row.w,
+                            f"at most {widest:g} um for a finger in a row of {len(gates)} gate tracks and "
+                            f"{len(diffusions)} diffusion tracks, because the tap rows below and above "
+                            f"it must keep the whole finger within latch-up reach")
 
 
 # SLOT ROWS
@@ -254,14 +306,45 @@ def middle_net(instance: str) -> str:
 
 
 # MATCHED ARRAY CELLS
-class _MatchedArray(Cell):
-    """A layout cell that holds one group of the block's devices, as the block instances them."""
+class BlockPart(Cell):
+    """A layout cell that holds one group of the block's devices, as the block instances them.
 
-    polarity = ""
+    Its ports are the group's nets that a device outside the group or a port of the
+    block also uses, and the other nets stay inside the cell.
+    """
+
+    def members(self) -> list[tuple[WiredBlock, tuple[str, ...]]]:
+        """Each block that the group takes devices from, with the cell roles it takes."""
+        raise NotImplementedError
 
     def group(self) -> list[tuple[str, Cell, tuple[str, ...]]]:
         """(instance, cell, nets) of every device of the group, as the block's connections give them."""
-        raise NotImplementedError
+        return [(instance, block.cells[role], nets) for block, roles in self.members()
+                for instance, role, nets in block.connections() if role in roles]
+
+    @property
+    def extra_ports(self) -> tuple[str, ...]:
+        """Nets that the layout adds, such as a ring on a net that no device of the group uses."""
+        return ()
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        outside: set[str] = set()
+        for block, roles in self.members():
+            outside |= set(block.ports)
+            outside |= {net for _, role, nets in block.connections() if role not in roles for net in nets}
+        nets = [net for _, _, nets in self.group() for net in nets if net in outside]
+        return tuple(dict.fromkeys(nets + list(self.extra_ports)))
+
+    def children(self) -> list[Cell]:
+        return list({cell.name: cell for _, cell, _ in self.group()}.values())
+
+    def instances(self) -> list[str]:
+        return [f"X{instance} {' '.join(nets)} {cell.name}" for instance, cell, nets in self.group()]
+
+
+class _MatchedArray(BlockPart):
+    polarity = ""
 
     def rows(self) -> list[RowSpec]:
         raise NotImplementedError
@@ -270,34 +353,26 @@ class _MatchedArray(Cell):
     def rail(self) -> str:
         raise NotImplementedError
 
-    @property
-    def ports(self) -> tuple[str, ...]:
-        return tuple(dict.fromkeys(net for _, _, nets in self.group() for net in nets))
-
-    def children(self) -> list[Cell]:
-        return list({cell.name: cell for _, cell, _ in self.group()}.values())
-
-    def instances(self) -> list[str]:
-        return [f"X{instance} {' '.join(nets)} {cell.name}" for instance, cell, nets in self.group()]
-
-    def draw(self) -> Layout:
+    def drawn(self) -> tuple[Layout, list[PlacedRow]]:
+        """The layout before it is moved to the origin, with its placed rows."""
         layout = Layout(self.tech)
         rows = draw_rows(layout, self.tech, self.polarity, self.rows(), self.rail)
-        wire_array(layout, rows, self.rail, ring_kind(self.polarity), self.name)
-        return layout
+        exits = wire_array(layout, rows, self.rail, ring_kind(self.polarity), self.name)
+        add_pins(layout, exits, self.rail, self.ports)
+        return layout, rows
+
+    def draw(self) -> Layout:
+        return self.drawn()[0]
+
+    def well_margin(self) -> float:
+        """Least distance from a real finger to the edge of the array's well, which is one rectangle."""
+        layout, rows = self.drawn()
+        well = layout.bbox({"nwell"})
+        return snap(min(min(x0 - well[0], well[2] - x1, y0 - well[1], well[3] - y1)
+                        for row in rows for x0, y0, x1, y1, _, dummy in row.channels if not dummy))
 
     def _check_rows(self) -> None:
-        """Refuses a finger that the row's tap rows cannot keep within latch-up reach."""
-        for row in self.rows():
-            diffusions = dict.fromkeys(row.track_order + tuple(net for left, _, right in row.fingers
-                                                               for net in (left, right)))
-            gates = dict.fromkeys(row.gate_order + tuple(gate for _, gate, _ in row.fingers))
-            widest = max_finger_width(self.tech, len(gates), len(diffusions))
-            if row.w > widest + 1e-9:
-                raise CellError(type(self).__name__, row.field, row.w,
-                                f"at most {widest:g} um for a finger in a row of {len(gates)} gate tracks and "
-                                f"{len(diffusions)} diffusion tracks, because the tap rows below and above "
-                                f"it must keep the whole finger within latch-up reach")
+        check_rows(type(self).__name__, self.tech, self.rows())
 
     def _refuse_unmatched(self, field: str, sizes: set) -> None:
         if len(sizes) != 1:
@@ -356,11 +431,8 @@ class LineArray(_MatchedArray):
     def rail(self) -> str:
         return "vdd"
 
-    def group(self) -> list[tuple[str, Cell, tuple[str, ...]]]:
-        chosen = []
-        for block, role in ((self.reference, "line"), (self.tile, "finger")):
-            chosen += [(instance, block.cells[role], nets) for instance, kind, nets in block.connections() if kind == role]
-        return chosen
+    def members(self) -> list[tuple[WiredBlock, tuple[str, ...]]]:
+        return [(self.reference, ("line",)), (self.tile, ("finger",))]
 
     def units(self) -> list[Unit]:
         """The array's devices by drain and gate, fingers of parallel instances summed."""
@@ -409,9 +481,8 @@ class SinkArray(_MatchedArray):
     def rail(self) -> str:
         return self.sinks.source
 
-    def group(self) -> list[tuple[str, Cell, tuple[str, ...]]]:
-        return [(instance, self.tile.cells[role], nets) for instance, role, nets in self.tile.connections()
-                if role == "sinks"]
+    def members(self) -> list[tuple[WiredBlock, tuple[str, ...]]]:
+        return [(self.tile, ("sinks",))]
 
     def units(self) -> list[Unit]:
         (_, sinks, nets), = self.group()
@@ -458,10 +529,8 @@ class StackArray(_MatchedArray):
     def rail(self) -> str:
         return "vss"
 
-    def group(self) -> list[tuple[str, Cell, tuple[str, ...]]]:
-        block = self.reference
-        return [(instance, block.cells[role], nets) for instance, role, nets in block.connections()
-                if role in self.roles]
+    def members(self) -> list[tuple[WiredBlock, tuple[str, ...]]]:
+        return [(self.reference, self.roles)]
 
     def units(self) -> list[Unit]:
         return [Unit(instance, nets[0], nets[1], cell.fingers) for instance, cell, nets in self.group()]
@@ -472,4 +541,4 @@ class StackArray(_MatchedArray):
                           (cell.source_w, cell.source_l))
 
 
-__all__ = ["LineArray", "SinkArray", "StackArray", "finger_islands", "spread"]
+__all__ = ["BlockPart", "LineArray", "SinkArray", "StackArray", "finger_islands", "spread"]

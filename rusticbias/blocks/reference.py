@@ -22,6 +22,7 @@ class CurrentReference(WiredBlock):
 
     name: str = "current_reference"
     sizes: ReferenceSizes = field(default_factory=ReferenceSizes.load)
+    pnp_size: str = "W0p68L0p68"  # the kit's emitter size, which the sizing script's V_EB assumes
 
     def check(self) -> None:
         self.cells  # builds every device, so a bad size is refused here
@@ -49,7 +50,7 @@ class CurrentReference(WiredBlock):
             "mirror": unit("mirror", s.mirror_units),
             "bias": Pfet(name=f"{prefix}_bias", w=s.bias_w, l=s.bias_l),
             "bias_sink": unit("bias_sink", s.bias_sink_units),
-            "pnp": VerticalPnp(name=f"{prefix}_pnp", size="W0p68L0p68"),
+            "pnp": VerticalPnp(name=f"{prefix}_pnp", size=self.pnp_size),
             "rc": XhighPolyResistor(name=f"{prefix}_rc", w=s.rc_w, l=s.rc_l, segments=s.rc_segments),
             "input": Nfet(name=f"{prefix}_input", w=s.input_w, l=s.input_l, fingers=s.input_fingers),
             "load": Pfet(name=f"{prefix}_load", w=s.load_w, l=s.load_l),

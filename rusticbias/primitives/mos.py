@@ -25,6 +25,7 @@ class RowTracks:
     x0: float
     x1: float
     top_body: float | None = None  # the second tap row above the gate tracks, where one is drawn
+    gates: tuple[float, ...] = ()  # left edge of every gate, in row order
 
     def track(self, net: str) -> float:
         """One track of the net: its diffusion track, else its gate track, else the body track."""
@@ -107,13 +108,15 @@ def finger_islands(fingers: list[tuple[str, str, str]]) -> list[list[tuple[str, 
 
 def draw_finger_row(layout: Layout, tech: Technology, polarity: str, w: float, l: float,
                     fingers: list[tuple[str, str, str]], body: str, track_order: list[str] | None = None,
-                    gate_order: list[str] | None = None, straps: bool = True) -> RowTracks:
+                    gate_order: list[str] | None = None, straps: bool = True,
+                    bare: frozenset[str] = frozenset()) -> RowTracks:
     """Draws a row of (left, gate, right) fingers on shared diffusion, broken where two nets meet.
 
     Neighbouring fingers share a diffusion column where their nets agree, and elsewhere the
-    diffusion ends and a new island starts at the diffusion spacing. Gate tracks sit above
-    the row and diffusion tracks below it, one per net. Without straps, the tracks of one net
-    are left for the caller to join.
+    diffusion ends and a new island starts at the diffusion spacing. A column on a bare net
+    has no contact, so the two gates beside it (of one net) stand at the poly spacing, as in
+    a series chain. Gate tracks sit above the row and diffusion tracks below it, one per net.
+    Without straps, the tracks of one net are left for the caller to join.
     """
     if not fingers:
         raise ValueError("a MOS row needs one finger or more")
@@ -137,12 +140,18 @@ def draw_finger_row(layout: Layout, tech: Technology, polarity: str, w: float, l
     islands: list[tuple[float, float]] = []
     start = 0.0
     for island in finger_islands(fingers):
+        if island[0][0] in bare or island[-1][2] in bare:
+            raise ValueError("a diffusion island ends on a contact, not on a bare net")
         columns.append((snap(start + enclosure + cut / 2), island[0][0]))
         left = snap(start + end_length)
-        for index, (_, _, right_net) in enumerate(island):
+        for index, (_, gate_net, right_net) in enumerate(island):
             gates.append(left)
             right = snap(left + l)
-            if index < len(island) - 1:
+            if index < len(island) - 1 and right_net in bare:
+                if island[index + 1][1] != gate_net:
+                    raise ValueError(f"the gates beside bare net {right_net} must share one net")
+                left = snap(right + rule("poly.space"))
+            elif index < len(island) - 1:
                 columns.append((snap(right + inner / 2), right_net))
                 left = snap(right + inner)
             else:
@@ -240,7 +249,7 @@ def draw_finger_row(layout: Layout, tech: Technology, polarity: str, w: float, l
         ends = via / 2 + rule("via1.enclosure_ends")
         layout.rect("met2", xc - half, min(heights) - ends, xc + half, max(heights) + ends, net)
 
-    return RowTracks(gate_tracks, diffusion_tracks, body_track, track_x0, track_x1, top_track)
+    return RowTracks(gate_tracks, diffusion_tracks, body_track, track_x0, track_x1, top_track, tuple(gates))
 
 
 def row_instances(prefix: str, model: str, w: float, l: float, fingers: list[tuple[str, str, str]],
