@@ -400,3 +400,13 @@ Findings
      - A start-up transient at ss, -40 C, 1.2 V took 4.1 s with the first
        design, 10.2 s with 32 fingers of 10/2 um and 5.8 s with 16 fingers
        of 20/2 um. ``.ci/run`` is timed on 2 cores in the closing note.
+   * - 36. A stack size that the array accepted did not draw
+     - A random draw of stack sizes built a drain-side finger of 22.445 um,
+       which the stack array accepted and its row then refused: the row's
+       dummies stand on body islands and add an eleventh diffusion track,
+       which the latch-up limit had not counted.
+     - medium
+     - The limit counts every track that a row draws, so the stack array
+       refuses a drain-side finger over 22.44 um with a message that names
+       stack_drain_w.
+     - ``tests/test_arrays.py::test_stack_finger_past_latchup_reach_is_refused``.

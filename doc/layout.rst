@@ -1,11 +1,15 @@
-Matched arrays
-==============
+Layout cells
+============
 
 The bias generator's layout is organised by matching. Every device that must
 match another stands in one array with it, so the 1x diode stands inside the
 pattern of its copies and the summing diode inside its sinks. Three array cells
-set every output current, and each is signed off alone before the block places
-them.
+set every output current, and six more cells hold the remaining device groups.
+Each is signed off alone, so that the block's floorplan only places them, adds
+the MiM capacitors over them and wires them.
+
+Matched arrays
+--------------
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +46,7 @@ with its gate on pg or mcg and its body on vdd, NMOS on ng with a self-cascode
 middle node, NMOS on the tile's sum) and compares model, W, L and nets.
 
 Pattern
--------
+~~~~~~~
 
 The line and sink arrays are built from slots of two fingers around a shared
 drain, with the sources shared between neighbouring slots. A quarter of each
@@ -70,13 +74,15 @@ terminals on the body. Finger counts that cannot split into equal halves
 are refused, as is a finger too tall for the tap rows under the row's tracks.
 
 Wiring
-------
+~~~~~~
 
 Inside a row, li1 straps bring every diffusion column down to one met1 track
 per net below the row, and every gate up to one met1 track per gate net
 above it. Each net other than the rail has a met2 column beside the rows, and
 every track of that net runs out to its column in met1. The columns carry on
-over the ring and end in met2 pins above it. The rail (vdd in
+over the ring, and a port's column ends in a met2 pin above it. A net that no
+device outside the cell uses (a self-cascode's middle node, a fold of the
+start-up chain) has no pin. The rail (vdd in
 ``line_array``, vss in the others) is the common source and body: its tracks
 meet a met2 spine, 2 um wide, at x = 0, and a met3 lead, 1 um wide, feeds the
 spine at y = 0 from a met3 pin left of the ring. The ring's met1 joins the lead
@@ -90,7 +96,7 @@ built cell), on the top side of the outer rows, where the top tap row and the
 ring lie between them and the edge.
 
 Rail drop by hand
------------------
+~~~~~~~~~~~~~~~~~
 
 Sheet resistances are the kit's Magic values: met1 and met2 0.125 ohm/sq,
 li1 12.8 ohm/sq, via1 4.5 ohm a cut. A line finger carries I_out / 32 at the
@@ -127,6 +133,84 @@ under the 0.1 mV the floorplan allows.
 
 Any two sink fingers differ by 21.6 + 0.7 + 30 = 52 uV at the most.
 
+Other device groups
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Area (um2)
+   * - ``kx_array``
+     - the Kx PMOS MPK, 128 fingers of 20/2 um in four rows, body on its
+       source s
+     - 83.4 x 104.5 = 8711
+   * - ``ctat_amplifier``
+     - the input pair MA1 and MA2 (ABBA, 2 fingers of 10/0.5 um each), the
+       loads ML1 and ML2 (2/0.15 um) and the second stage MS2 (2 fingers of
+       4/0.15 um)
+     - 22.8 x 19.5 = 445
+   * - ``cascodes``
+     - the Kx cascode MPKC and the M_C cascode MCC (12 fingers of 10/0.25 um
+       each), the tile's summing cascode MCAS (24 fingers) and the
+       cascode-bias diode MPB (2/1 um)
+     - 22.2 x 51.0 = 1132
+   * - ``resistors``
+     - R_P (5 x 0.35/38.26 um res_high_po), R_C (5 x 0.35/39.26 um
+       res_xhigh_po) and Rz (11 x 0.35/36.34 um res_high_po)
+     - 25.8 x 46.8 = 1206
+   * - ``ctat_pnp``
+     - the PNP Q1 (W0p68L0p68)
+     - 3.8 x 3.8 = 14
+   * - ``startup``
+     - the 100 pull-ups MPU0 to MPU99, the sense device MSD, the inverters,
+       the injectors MIJ1 and MIJ2 and the preset gates MTN1, MTN2, MTP1 and
+       MTP2
+     - 55.6 x 59.2 = 3292
+
+``kx_array`` draws the Kx fingers in two-finger slots turned about the centre,
+as the line array does, in one n-well on s with a p-tap ring on vss outside it.
+The well is drawn so that the nearest real finger stands 3.96 um from its edge,
+the least distance of the line array's fingers from theirs, so the 1x diode and
+the Kx device see the same well edge. The other sides of the well reach only as
+far as the rows need.
+
+A cell of more than one group (the amplifier and the start-up) draws each group
+in its own ring, NMOS in a p-tap ring on vss and PMOS in an n-tap ring in one
+n-well on vdd, places the groups side by side and joins a net that leaves more
+than one group with a met3 track above them. The amplifier's pair stands in the
+order ABBA with a dummy at each end. Rz stands in ``resistors`` and Cc is left
+to the floorplan, which keeps the Miller network in the order o1, Rz, z, Cc,
+mcg and puts Cc's bottom plate (met3) on mcg.
+
+The start-up's pull-up chain is drawn as series fingers on shared diffusion.
+Between two pull-ups the diffusion has no contact, so their gates stand at the
+poly spacing, and only the ends of each row of 25 carry a contact. The rows are
+joined at pu25, pu50 and pu75, and sn, the chain's end, is labelled on every
+track that carries it.
+
+Each resistor stands in a p-tap frame of its own on vss, with its own tap row
+inside. R_C's lower end is on vss, so a met2 strap over the resistor joins that
+end to the tap row. The PNP's base is strapped in met1 to its collector ring,
+since the reference ties both to vss.
+
+Every device of the block's netlist except the MiM capacitors stands in
+exactly one of the nine cells (``tests/test_groups.py``).
+
+Areas
+-----
+
+The nine cells take 42752 um2 with their rings, tracks and pins: 15157 for the
+line array, 10259 for the stack array, 8711 for the Kx array, 3292 for the
+start-up, 2536 for the sinks, 1206 for the resistors, 1132 for the cascodes,
+445 for the amplifier and 14 for the PNP. The architecture estimated about
+27000 um2 of devices without rings or tracks for this core (19000 um2 for the
+first core and 8000 um2 more of line and Kx gate), and a block of 40000 to
+50000 um2 with the capacitors placed over the arrays. The cells alone already
+reach the lower end of that range, so the block will be near its upper end once
+it is placed and wired.
+
 Sign-off
 --------
 
@@ -135,7 +219,13 @@ the line array (10/4 um, 16/0.5 um and 2.5/16 um fingers in six rows), two for
 the stack (4/2 over 0.5/4 um, and 20/1 over 2/2 um with an odd unit count in
 each half) and two for the sinks (24/6 um and 8/15 um). With one array alone
 in the list, ``signoff run`` took 7, 5 and 5 s for DRC and 2, 2 and 1 s for
-LVS on ``line_array``, ``stack_array`` and ``sink_array``.
+LVS on ``line_array``, ``stack_array`` and ``sink_array``. Each of the other
+six cells has a test cell of other sizes beside it: 10/4 um fingers for the Kx
+array, a pair of 4 fingers with an odd-fingered second stage, cascodes of 5
+fingers, resistors of other widths and segment counts, the W3p40L3p40 PNP and a
+start-up of 30 pull-ups. Alone in the list, ``kx_array``, ``ctat_amplifier``,
+``cascodes``, ``resistors``, ``ctat_pnp`` and ``startup`` took 8, 6, 5, 5, 4 and
+5 s for DRC and 3, 1, 1, 1, 1 and 1 s for LVS.
 
 Routing
 -------

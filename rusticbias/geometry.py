@@ -102,7 +102,10 @@ class Layout:
         return mark
 
     def place(self, other: "Layout", dx: float, dy: float, pins: bool = False, labels: bool | None = None) -> None:
-        """Copies the shapes of another layout, and its pins and labels where asked (labels with the pins unless told)."""
+        """Copies the shapes of another layout, and its pins and labels where asked.
+
+        Labels come with the pins unless asked for on their own.
+        """
         self.shapes.extend(shape.moved(dx, dy) for shape in other.shapes)
         self.marks.extend(mark.moved(dx, dy) for mark in other.marks)
         if pins:

@@ -149,3 +149,16 @@ def test_reference_refuses_a_stack_without_a_larger_drain_side():
     sizes = dataclasses.replace(ReferenceSizes.load(), stack_drain_w=1.0, stack_source_w=16.0)
     with pytest.raises(CellError):
         CurrentReference(sizes=sizes)
+
+
+@pytest.mark.parametrize("field, value", [("cascode_w", 27.1), ("rp_w", 0.7), ("gate_l", 0.14),
+                                          ("stack_drain_w", 0.3)])
+def test_refusal_names_the_size(field, value):
+    sizes = dataclasses.replace(ReferenceSizes.load(), **{field: value})
+    with pytest.raises(CellError, match=f"CurrentReference: {field} = {value}"):
+        CurrentReference(sizes=sizes)
+
+
+def test_refusal_names_the_pnp_size():
+    with pytest.raises(CellError, match="pnp_size = 'W1p70L1p70'"):
+        CurrentReference(pnp_size="W1p70L1p70")

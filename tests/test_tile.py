@@ -202,3 +202,8 @@ def test_generator_refuses_a_garbled_child():
     with pytest.raises(CellError, match="reference"):
         BiasGenerator(reference=None)
     BiasGenerator(reference=CurrentReference(), tile=DistributionTile())
+
+
+def test_refusal_names_the_sink_size():
+    with pytest.raises(CellError, match="DistributionTile: sink_w = 20.01"):
+        DistributionTile(sink_w=20.01)

@@ -1,19 +1,17 @@
 import dataclasses
 import math
 from dataclasses import dataclass, field
-from functools import cached_property
 
 from ..cell import Cell, CellError, check_count
 from ..composites import MirrorArray, SelfCascode
 from ..geometry import Layout
-from ..primitives import Pfet
-from ..primitives.mos import TRACK_HEIGHT, RowTracks, draw_finger_row, finger_islands, max_finger_width
+from ..primitives.mos import TRACK_HEIGHT, RowTracks, draw_finger_row, max_finger_width
 from ..rings import draw_ring, group_mark, ring_kind
 from ..routing import label, pin, track, via_stack
 from ..tech import snap
 from .reference import CurrentReference
 from .tile import DistributionTile
-from .wiring import WiredBlock
+from .wiring import WiredBlock, check_members
 
 Finger = tuple[str, str, str]  # left diffusion, gate, right diffusion
 
@@ -81,7 +79,10 @@ def with_dummies(fingers: list[Finger], body: str) -> list[Finger]:
 
 
 def point_symmetric(upper: list[RowSpec]) -> list[RowSpec]:
-    """The whole array from its upper half, nearest row first: each lower row is its upper row turned about the centre."""
+    """The whole array from its upper half, nearest row first.
+
+    Each lower row is its upper row turned about the centre.
+    """
     lower = [dataclasses.replace(row, fingers=mirrored(row.fingers)) for row in upper]
     return list(reversed(lower)) + list(upper)
 
@@ -407,9 +408,7 @@ class LineArray(_MatchedArray):
 
     def check(self) -> None:
         kind = type(self).__name__
-        for name, expected in (("reference", CurrentReference), ("tile", DistributionTile)):
-            if not isinstance(getattr(self, name), expected):
-                raise CellError(kind, name, getattr(self, name), f"a {expected.__name__}")
+        check_members(self, reference=CurrentReference, tile=DistributionTile)
         check_count(kind, "rows_count", self.rows_count, 0)
         group = self.group()
         self._refuse_unmatched("w, l", {(cell.w, cell.l) for _, cell, _ in group})
@@ -421,7 +420,8 @@ class LineArray(_MatchedArray):
                                         ("diode_fingers", "source_ip_fingers", "source_ic_fingers")}, 4)
         _check_quarters(kind, "fingers", {unit.instance: unit.fingers for unit in self.units()}, 4)
         if self.rows_count % 2:
-            raise CellError(kind, "rows_count", self.rows_count, "an even number, so that the rows pair about the centre")
+            raise CellError(kind, "rows_count", self.rows_count,
+                            "an even number, so that the rows pair about the centre")
         slots = sum(unit.fingers for unit in self.units()) // 4
         if self.row_count() // 2 > slots:
             raise CellError(kind, "rows_count", self.rows_count, f"at most {2 * slots}, one slot or more in each row")
@@ -468,8 +468,7 @@ class SinkArray(_MatchedArray):
 
     def check(self) -> None:
         kind = type(self).__name__
-        if not isinstance(self.tile, DistributionTile):
-            raise CellError(kind, "tile", self.tile, "a DistributionTile")
+        check_members(self, tile=DistributionTile)
         _check_quarters(kind, "fingers", {unit.instance: unit.fingers for unit in self.units()}, 4)
         self._check_rows()
 
@@ -511,8 +510,7 @@ class StackArray(_MatchedArray):
 
     def check(self) -> None:
         kind = type(self).__name__
-        if not isinstance(self.reference, CurrentReference):
-            raise CellError(kind, "reference", self.reference, "a CurrentReference")
+        check_members(self, reference=CurrentReference)
         group = self.group()
         self._refuse_unmatched("drain and source sizes",
                                {(cell.drain_w, cell.drain_l, cell.source_w, cell.source_l) for _, cell, _ in group})
@@ -541,4 +539,4 @@ class StackArray(_MatchedArray):
                           (cell.source_w, cell.source_l))
 
 
-__all__ = ["BlockPart", "LineArray", "SinkArray", "StackArray", "finger_islands", "spread"]
+__all__ = ["BlockPart", "LineArray", "SinkArray", "StackArray", "spread"]

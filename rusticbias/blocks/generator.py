@@ -3,7 +3,7 @@ from dataclasses import dataclass, field, fields
 from ..cell import Cell, CellError
 from .reference import CurrentReference
 from .tile import DistributionTile, SINKS, SOURCES
-from .wiring import UndrawnBlock
+from .wiring import UndrawnBlock, check_members
 
 PORTS = ("vdd", "vss") + SINKS + SOURCES
 LINES = ("vdd", "vss", "pg", "mcg", "pcb")
@@ -19,9 +19,7 @@ class BiasGenerator(UndrawnBlock):
 
     def check(self) -> None:
         kind = type(self).__name__
-        for name, expected in (("reference", CurrentReference), ("tile", DistributionTile)):
-            if not isinstance(getattr(self, name), expected):
-                raise CellError(kind, name, getattr(self, name), f"a {expected.__name__}")
+        check_members(self, reference=CurrentReference, tile=DistributionTile)
         if self.reference.name == self.tile.name:
             raise CellError(kind, "tile.name", self.tile.name, "a name other than the reference's")
 

@@ -9,7 +9,7 @@ from .arrays import (COLUMN_WIDTH, PIN_LENGTH, BlockPart, Exits, LineArray, RowS
                      draw_rows, slot_rows, wire_array, with_dummies)
 from .reference import CurrentReference
 from .tile import DistributionTile
-from .wiring import WiredBlock
+from .wiring import WiredBlock, check_members
 
 GROUP_GAP = 3.0       # between the rings of two groups of one cell
 JOIN_PITCH = 1.0      # met3 tracks that join a net across groups
@@ -135,8 +135,7 @@ class KxArray(BlockPart):
 
     def check(self) -> None:
         kind = type(self).__name__
-        if not isinstance(self.line, LineArray):
-            raise CellError(kind, "line", self.line, "a LineArray, whose well-edge distance the Kx device takes")
+        check_members(self, line=LineArray)
         if self.rows_count < 2 or self.rows_count % 2:
             raise CellError(kind, "rows_count", self.rows_count, "an even number of 2 or more")
         (_, cell, nets), = self.group()
@@ -199,8 +198,7 @@ class CtatAmplifier(BlockPart):
 
     def check(self) -> None:
         kind = type(self).__name__
-        if not isinstance(self.reference, CurrentReference):
-            raise CellError(kind, "reference", self.reference, "a CurrentReference")
+        check_members(self, reference=CurrentReference)
         if self.reference.sizes.input_fingers % 2:
             raise CellError(kind, "input_fingers", self.reference.sizes.input_fingers,
                             "an even number, so that the pair's ABBA order repeats whole")
@@ -228,7 +226,8 @@ class CtatAmplifier(BlockPart):
         stage_cell, (stage_drain, stage_gate, stage_source, _) = devices["ms2"]
         stage = row_of(device_fingers(Unit("ms2", stage_drain, stage_gate, stage_cell.fingers), stage_source),
                        stage_cell.w, stage_cell.l, "stage2_w", body_p)
-        return [Group(f"{self.name}_pair", "n", (pair,), body_n), Group(f"{self.name}_loads", "p", (loads, stage), body_p)]
+        return [Group(f"{self.name}_pair", "n", (pair,), body_n),
+                Group(f"{self.name}_loads", "p", (loads, stage), body_p)]
 
     def draw(self) -> Layout:
         return compose(self.tech, self.groups(), self.ports)
@@ -246,9 +245,7 @@ class CascodeArray(BlockPart):
 
     def check(self) -> None:
         kind = type(self).__name__
-        for name, expected in (("reference", CurrentReference), ("tile", DistributionTile)):
-            if not isinstance(getattr(self, name), expected):
-                raise CellError(kind, name, getattr(self, name), f"a {expected.__name__}")
+        check_members(self, reference=CurrentReference, tile=DistributionTile)
         check_rows(kind, self.tech, list(self.groups()[0].rows))
 
     def members(self) -> list[tuple[WiredBlock, tuple[str, ...]]]:
@@ -276,8 +273,7 @@ class ResistorFrames(BlockPart):
     reference: CurrentReference = field(default_factory=CurrentReference)
 
     def check(self) -> None:
-        if not isinstance(self.reference, CurrentReference):
-            raise CellError(type(self).__name__, "reference", self.reference, "a CurrentReference")
+        check_members(self, reference=CurrentReference)
 
     def members(self) -> list[tuple[WiredBlock, tuple[str, ...]]]:
         return [(self.reference, ("rp", "rc", "rz"))]
@@ -328,8 +324,7 @@ class PnpCell(BlockPart):
 
     def check(self) -> None:
         kind = type(self).__name__
-        if not isinstance(self.reference, CurrentReference):
-            raise CellError(kind, "reference", self.reference, "a CurrentReference")
+        check_members(self, reference=CurrentReference)
         (_, cell, nets), = self.group()
         if nets[1] != nets[2]:
             raise CellError(kind, "pnp nets", nets, "the base on the collector's net, as the reference has it")
@@ -364,8 +359,7 @@ class StartUp(BlockPart):
 
     def check(self) -> None:
         kind = type(self).__name__
-        if not isinstance(self.reference, CurrentReference):
-            raise CellError(kind, "reference", self.reference, "a CurrentReference")
+        check_members(self, reference=CurrentReference)
         for group in self.groups():
             check_rows(kind, self.tech, list(group.rows))
 

@@ -5,9 +5,24 @@ from ..cell import Cell
 from ..composites import SelfCascode
 from ..primitives import HighPolyResistor, MimCapacitor, Nfet, Pfet, VerticalPnp, XhighPolyResistor
 from .sizes import ReferenceSizes
-from .wiring import WiredBlock
+from .wiring import WiredBlock, build_cells
 
 PORTS = ("vdd", "vss", "pg", "mcg", "pcb")
+
+
+STACK_ROLES = ("mirror", "bias_sink", "tail", "stage2_sink")
+
+
+def size_name(role: str, field: str) -> str:
+    """The field of the sizes file behind a device's field, for a refusal."""
+    if role in STACK_ROLES:
+        return f"{role}_units" if field == "fingers" else f"stack_{field}"
+    if role in ("gate_n", "gate_p") and field == "l":
+        return "gate_l"
+    if role in ("cc", "decap") and field in ("w", "l"):
+        return f"{role}_side"
+    prefix = {"kx": "line"}.get(role, role)
+    return f"{prefix}_{field}"
 
 
 @dataclass(frozen=True, kw_only=True)
@@ -42,32 +57,33 @@ class CurrentReference(WiredBlock):
                                drain_l=s.stack_drain_l, source_w=s.stack_source_w, source_l=s.stack_source_l,
                                fingers=count)
 
-        return {
-            "line": Pfet(name=f"{prefix}_line", w=s.line_w, l=s.line_l, fingers=s.diode_fingers),
-            "kx": Pfet(name=f"{prefix}_kx", w=s.line_w, l=s.line_l, fingers=s.diode_fingers * s.k),
-            "cascode": Pfet(name=f"{prefix}_cascode", w=s.cascode_w, l=s.cascode_l, fingers=s.cascode_fingers),
-            "rp": HighPolyResistor(name=f"{prefix}_rp", w=s.rp_w, l=s.rp_l, segments=s.rp_segments),
-            "mirror": unit("mirror", s.mirror_units),
-            "bias": Pfet(name=f"{prefix}_bias", w=s.bias_w, l=s.bias_l),
-            "bias_sink": unit("bias_sink", s.bias_sink_units),
-            "pnp": VerticalPnp(name=f"{prefix}_pnp", size=self.pnp_size),
-            "rc": XhighPolyResistor(name=f"{prefix}_rc", w=s.rc_w, l=s.rc_l, segments=s.rc_segments),
-            "input": Nfet(name=f"{prefix}_input", w=s.input_w, l=s.input_l, fingers=s.input_fingers),
-            "load": Pfet(name=f"{prefix}_load", w=s.load_w, l=s.load_l),
-            "tail": unit("tail", s.tail_units),
-            "stage2": Pfet(name=f"{prefix}_stage2", w=s.stage2_w, l=s.stage2_l, fingers=s.stage2_fingers),
-            "stage2_sink": unit("stage2_sink", s.stage2_sink_units),
-            "cc": MimCapacitor(name=f"{prefix}_cc", w=s.cc_side, l=s.cc_side, units=s.cc_units),
-            "rz": HighPolyResistor(name=f"{prefix}_rz", w=s.rz_w, l=s.rz_l, segments=s.rz_segments),
-            "decap": MimCapacitor(name=f"{prefix}_decap", w=s.decap_side, l=s.decap_side, units=s.decap_units),
-            "pullup": Pfet(name=f"{prefix}_pullup", w=s.pullup_w, l=s.pullup_l),
-            "sense": Nfet(name=f"{prefix}_sense", w=s.sense_w, l=s.sense_l),
-            "injector": Nfet(name=f"{prefix}_injector", w=s.injector_w, l=s.injector_l),
-            "inverter_p": Pfet(name=f"{prefix}_inverter_p", w=s.inverter_p_w, l=s.inverter_p_l),
-            "inverter_n": Nfet(name=f"{prefix}_inverter_n", w=s.inverter_n_w, l=s.inverter_n_l),
-            "gate_n": Nfet(name=f"{prefix}_gate_n", w=s.gate_n_w, l=s.gate_l),
-            "gate_p": Pfet(name=f"{prefix}_gate_p", w=s.gate_p_w, l=s.gate_l),
+        makers = {
+            "line": lambda: Pfet(name=f"{prefix}_line", w=s.line_w, l=s.line_l, fingers=s.diode_fingers),
+            "kx": lambda: Pfet(name=f"{prefix}_kx", w=s.line_w, l=s.line_l, fingers=s.diode_fingers * s.k),
+            "cascode": lambda: Pfet(name=f"{prefix}_cascode", w=s.cascode_w, l=s.cascode_l, fingers=s.cascode_fingers),
+            "rp": lambda: HighPolyResistor(name=f"{prefix}_rp", w=s.rp_w, l=s.rp_l, segments=s.rp_segments),
+            "mirror": lambda: unit("mirror", s.mirror_units),
+            "bias": lambda: Pfet(name=f"{prefix}_bias", w=s.bias_w, l=s.bias_l),
+            "bias_sink": lambda: unit("bias_sink", s.bias_sink_units),
+            "pnp": lambda: VerticalPnp(name=f"{prefix}_pnp", size=self.pnp_size),
+            "rc": lambda: XhighPolyResistor(name=f"{prefix}_rc", w=s.rc_w, l=s.rc_l, segments=s.rc_segments),
+            "input": lambda: Nfet(name=f"{prefix}_input", w=s.input_w, l=s.input_l, fingers=s.input_fingers),
+            "load": lambda: Pfet(name=f"{prefix}_load", w=s.load_w, l=s.load_l),
+            "tail": lambda: unit("tail", s.tail_units),
+            "stage2": lambda: Pfet(name=f"{prefix}_stage2", w=s.stage2_w, l=s.stage2_l, fingers=s.stage2_fingers),
+            "stage2_sink": lambda: unit("stage2_sink", s.stage2_sink_units),
+            "cc": lambda: MimCapacitor(name=f"{prefix}_cc", w=s.cc_side, l=s.cc_side, units=s.cc_units),
+            "rz": lambda: HighPolyResistor(name=f"{prefix}_rz", w=s.rz_w, l=s.rz_l, segments=s.rz_segments),
+            "decap": lambda: MimCapacitor(name=f"{prefix}_decap", w=s.decap_side, l=s.decap_side, units=s.decap_units),
+            "pullup": lambda: Pfet(name=f"{prefix}_pullup", w=s.pullup_w, l=s.pullup_l),
+            "sense": lambda: Nfet(name=f"{prefix}_sense", w=s.sense_w, l=s.sense_l),
+            "injector": lambda: Nfet(name=f"{prefix}_injector", w=s.injector_w, l=s.injector_l),
+            "inverter_p": lambda: Pfet(name=f"{prefix}_inverter_p", w=s.inverter_p_w, l=s.inverter_p_l),
+            "inverter_n": lambda: Nfet(name=f"{prefix}_inverter_n", w=s.inverter_n_w, l=s.inverter_n_l),
+            "gate_n": lambda: Nfet(name=f"{prefix}_gate_n", w=s.gate_n_w, l=s.gate_l),
+            "gate_p": lambda: Pfet(name=f"{prefix}_gate_p", w=s.gate_p_w, l=s.gate_l),
         }
+        return build_cells(self, makers, size_name)
 
     # CONNECTIONS
     def connections(self) -> list[tuple[str, str, tuple[str, ...]]]:

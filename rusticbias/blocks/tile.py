@@ -6,7 +6,7 @@ from ..cell import Cell, CellError, check_length
 from ..composites import MirrorArray, centred_pattern
 from ..primitives import MimCapacitor, Pfet
 from .sizes import ReferenceSizes
-from .wiring import WiredBlock
+from .wiring import WiredBlock, build_cells
 
 OUTPUTS = 4
 SINKS = tuple(f"isnk{index}" for index in range(OUTPUTS))
@@ -97,14 +97,19 @@ class DistributionTile(WiredBlock):
     def cells(self) -> dict[str, Cell]:
         s = self.sizes
         prefix = self.name
-        return {
-            "finger": Pfet(name=f"{prefix}_finger", w=s.line_w, l=s.line_l),
-            "cascode": Pfet(name=f"{prefix}_cascode", w=s.cascode_w, l=s.cascode_l, fingers=self.cascode_fingers),
-            "sinks": MirrorArray(name=f"{prefix}_sinks", polarity="n", w=self.sink_w, l=self.sink_l,
-                                 ratios=(1,) * (OUTPUTS + 1), drains=(SUMMING_NODE,) + SINKS, source="vss",
-                                 body="vss"),
-            "decap": MimCapacitor(name=f"{prefix}_decap", w=s.decap_side, l=s.decap_side, units=s.decap_units),
+        makers = {
+            "finger": lambda: Pfet(name=f"{prefix}_finger", w=s.line_w, l=s.line_l),
+            "cascode": lambda: Pfet(name=f"{prefix}_cascode", w=s.cascode_w, l=s.cascode_l,
+                                    fingers=self.cascode_fingers),
+            "sinks": lambda: MirrorArray(name=f"{prefix}_sinks", polarity="n", w=self.sink_w, l=self.sink_l,
+                                         ratios=(1,) * (OUTPUTS + 1), drains=(SUMMING_NODE,) + SINKS, source="vss",
+                                         body="vss"),
+            "decap": lambda: MimCapacitor(name=f"{prefix}_decap", w=s.decap_side, l=s.decap_side,
+                                          units=s.decap_units),
         }
+        names = {"finger": "line", "sinks": "sink"}
+        return build_cells(self, makers, lambda role, field: ("decap_side" if role == "decap" and field in "wl"
+                                                              else f"{names.get(role, role)}_{field}"))
 
     def copy_order(self, count: int) -> list[str]:
         """Drain of each finger on one line, in placement order."""

@@ -1,5 +1,28 @@
+from collections.abc import Callable
+
 from ..cell import Cell, CellError
 from ..geometry import Layout
+
+
+def check_members(cell: Cell, **expected: type) -> None:
+    """Refuses a field that does not hold a block of the expected class."""
+    kind = type(cell).__name__
+    for name, block in expected.items():
+        if not isinstance(getattr(cell, name), block):
+            raise CellError(kind, name, getattr(cell, name), f"a {block.__name__}")
+
+
+def build_cells(owner: Cell, makers: dict[str, Callable[[], Cell]], size_name: Callable[[str, str], str]
+                ) -> dict[str, Cell]:
+    """Builds each role's cell, and names the block's size behind a refused one."""
+    cells = {}
+    for role, make in makers.items():
+        try:
+            cells[role] = make()
+        except CellError as error:
+            raise CellError(type(owner).__name__, size_name(role, error.field), error.value,
+                            f"{error.rule} ({error.cell} {error.field} of the {role} device)") from error
+    return cells
 
 
 class UndrawnBlock(Cell):

@@ -191,6 +191,19 @@ The block's layout is organised by matching, and three array cells set every out
 
 A quarter of each device's fingers is spread along the upper half of the array, and the lower half is the upper half turned about the centre, so every device has its centroid on the array's centre. The line and sink arrays use slots of two fingers around a drain with the sources shared, and the stack array a source-side and a drain-side row in each half. Every row has a dummy at each end, and each array has one ring (an n-tap ring in one n-well for the lines). The common source and body is fed at the array's centre through a met2 spine and a met3 pin, and every other net leaves through a met2 column and a met2 pin above the ring. `rusticbias.checks.check_array_centroid` reads the gates back from a built GDS and fails a device whose centroid lies more than one gate pitch from the centre, and `rusticbias.checks.well_edge_margins` gives each PMOS device's distance to its well edge. A finger count that cannot split into equal halves, or a finger too tall for the tap rows under the row's tracks, is refused. doc/layout.rst gives the patterns, the wiring and the rail drops by hand.
 
+Six more cells hold the block's other device groups, so that every device of the block except the MiM capacitors stands in exactly one layout cell.
+
+| cell | class | devices | area (um2) |
+|---|---|---|---|
+| kx_array | `KxArray(line)` | the Kx PMOS, in one n-well on its source with a p-tap ring, its fingers as far from the well edge as the line array's (3.96 um) | 8711 |
+| ctat_amplifier | `CtatAmplifier(reference)` | the input pair (ABBA with dummies), the two loads and the second stage | 445 |
+| cascodes | `CascodeArray(reference, tile)` | the PMOS cascodes on pcb and the cascode-bias diode | 1132 |
+| resistors | `ResistorFrames(reference)` | R_P, R_C and Rz, each in a p-tap frame of its own | 1206 |
+| ctat_pnp | `PnpCell(reference)` | the PNP, its base strapped to its collector | 14 |
+| startup | `StartUp(reference)` | the pull-up chain as series fingers on shared diffusion, the sense device, the inverters, the injectors and the preset gates | 3292 |
+
+A cell of NMOS and PMOS draws each kind in its own ring and joins their shared nets with met3 tracks above the rings. A cell's ports are the nets that a device outside it or a port of the block also uses.
+
 `rusticbias.routing` draws the arrays' wiring: straight tracks on li1, met1, met2 and met3, via stacks between any two of them at the kit's enclosures, and pins and labels. It refuses a track of zero length, a diagonal or too narrow one, and any other layer.
 
 ## Guard rings and well ties
