@@ -9,7 +9,7 @@ from rusticbias.blocks.arrays import LineArray, SinkArray, StackArray
 from rusticbias.blocks.groups import CascodeArray, CtatAmplifier, KxArray, PnpCell, ResistorFrames, StartUp
 from rusticbias.catalog import signoff_cells
 from rusticbias.cell import CellError
-from rusticbias.checks import well_edge_margins
+from rusticbias.checks import check_common_centroid, read_gates, well_edge_margins
 
 from .netlists import flatten
 from .test_arrays import PROBED, local, signature
@@ -161,3 +161,18 @@ def test_groups_refuse_other_blocks():
     with pytest.raises(CellError, match="DistributionTile"):
         CascodeArray(tile=CurrentReference())
     assert isinstance(SinkArray(), SinkArray) and isinstance(LineArray(), LineArray)
+
+
+# AMPLIFIER PAIR
+@pytest.mark.parametrize("cell", [cell for cell in GROUPS if isinstance(cell, CtatAmplifier)],
+                         ids=lambda cell: cell.name)
+def test_input_pair_about_one_centroid(cell, tmp_path):
+    path = tmp_path / f"{cell.name}.gds"
+    cell.write_gds(path)
+    gates = read_gates(path)
+    row = {gate.y for gate in gates if gate.gate == "e"}
+    assert len(row) == 1
+    pair = [gate for gate in gates if gate.y in row]
+    assert sum(gate.dummy for gate in pair) == 2
+    offsets = check_common_centroid(pair)
+    assert set(offsets) == {"m1+t", "o1+t"} and max(abs(value) for value in offsets.values()) < 0.01
