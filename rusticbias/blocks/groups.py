@@ -124,9 +124,9 @@ class KxArray(BlockPart):
 
     The fingers stand in two-finger slots turned about the centre as in the line array. The
     well is drawn so that the nearest real finger stands exactly as far from its edge as the
-    nearest finger of the line array stands from that array's well edge, so that the 1x
-    diode and the Kx device see one well-edge distance. The rest of the well only grows as
-    far as the rows need.
+    nearest finger of the line array stands from that array's well edge (3.96 um with the
+    block's sizes), so that the 1x diode and the Kx device see one well-edge distance. The
+    rest of the well only grows as far as the rows need.
     """
 
     name: str = "kx_array"
