@@ -18,10 +18,6 @@ def subcircuits(text: str) -> dict[str, list[list[str]]]:
     return bodies
 
 
-def _value(text: str) -> float:
-    return float(text)
-
-
 def flatten(text: str, top: str) -> list[dict]:
     """Kit devices of a subcircuit with every level below it opened, names in lower case.
 
@@ -34,7 +30,7 @@ def flatten(text: str, top: str) -> list[dict]:
     def walk(name: str, nets: dict[str, str], path: str) -> None:
         ports, *lines = bodies[name]
         for words in lines:
-            parameters = {key: _value(value) for key, value in
+            parameters = {key: float(value) for key, value in
                           (word.split("=", 1) for word in words if "=" in word)}
             plain = [word for word in words if "=" not in word]
             instance, *terminals, model = plain

@@ -336,7 +336,7 @@ class PnpCell(BlockPart):
         (_, cell, nets), = self.group()
         layout = cell.layout.renamed(dict(zip(cell.ports, nets)))
         base = next(pin.rect for pin in layout.pins if pin.net == nets[1] and pin.rect.height > pin.rect.width)
-        collector = next(pin.rect for pin in layout.pins if pin.rect.width > pin.rect.height)
+        collector = next(pin.rect for pin in layout.pins if pin.net == nets[2] and pin.rect.width > pin.rect.height)
         x = snap((base.x0 + base.x1) / 2)
         track(layout, "met1", nets[1], (x, base.y0 + 0.1), (x, collector.y1 - 0.1), base.width)
         return layout
