@@ -253,5 +253,5 @@ The project needs Python 3.11, ngspice 45, Magic, Netgen, KLayout and the sky130
 | signoff/bias_generator.limits.toml | the specification, copied unchanged from the project lock |
 | signoff/pending | every row, cell, view, fault and study not met or not built yet |
 | tests/ | unit tests, with their inputs in tests/cases |
-| tests/faults/ | deliberate test bugs, as patches that `signoff run` applies to a copy |
+| tests/faults/ | deliberate test bugs, as patches that `signoff run` applies to a copy; tests/test_faults.py dry-runs each against the sources with no fuzz, so a patch whose context has moved fails in the unit tests |
 | doc/ | design notes |
