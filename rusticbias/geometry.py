@@ -110,7 +110,9 @@ class Layout:
         self.marks.extend(mark.moved(dx, dy) for mark in other.marks)
         if pins:
             self.pins.extend(pin.moved(dx, dy) for pin in other.pins)
-        if pins if labels is None else labels:
+        if labels is None:
+            labels = pins
+        if labels:
             self.labels.extend(text.moved(dx, dy) for text in other.labels)
 
     def mirrored(self) -> "Layout":

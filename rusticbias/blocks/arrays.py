@@ -9,7 +9,7 @@ from ..primitives.mos import TRACK_HEIGHT, RowTracks, draw_finger_row, max_finge
 from ..rings import draw_ring, group_mark, ring_kind
 from ..routing import label, pin, track, via_stack
 from ..tech import snap
-from .reference import CurrentReference
+from .reference import STACK_ROLES, CurrentReference
 from .tile import DistributionTile
 from .wiring import WiredBlock, check_members
 
@@ -506,7 +506,7 @@ class StackArray(_MatchedArray):
     reference: CurrentReference = field(default_factory=CurrentReference)
 
     polarity = "n"
-    roles = ("mirror", "bias_sink", "tail", "stage2_sink")
+    roles = STACK_ROLES
 
     def check(self) -> None:
         kind = type(self).__name__
