@@ -317,3 +317,37 @@ def test_rise_time_refuses_a_dead_output():
         rise_time(time, np.zeros_like(time), 0.0)
     with pytest.raises(WaveError):
         rise_time(time, -np.ones_like(time), 0.0)
+
+
+# RECOVERY TO A GIVEN LEVEL
+def test_recovery_time_against_the_level():
+    time = np.linspace(0.0, 100e-6, 1001)
+    value = 1 - np.exp(-time / 10e-6)
+    assert waves.recovery_time(time, value, 0.0, 0.9) == pytest.approx(23.03e-6, abs=0.05e-6)
+    assert waves.recovery_time(time, value, 0.0, 0.5) == pytest.approx(6.93e-6, abs=0.05e-6)
+
+
+def test_recovery_time_just_inside_and_past_the_level():
+    time = np.linspace(0.0, 100e-6, 1001)
+    value = 0.9 * (1 - np.exp(-time / 10e-6))
+    assert waves.recovery_time(time, value, 0.0, 0.8999 * (1 - np.exp(-10.0))) < 95e-6
+    assert waves.recovery_time(time, value, 0.0, 0.9) == waves.NEVER
+
+
+def test_recovery_time_late_dip_never():
+    time = np.linspace(0.0, 100e-6, 1001)
+    value = np.where((time > 92e-6) & (time < 95e-6), 0.5, 1.0)
+    assert waves.recovery_time(time, value, 0.0, 0.9) == waves.NEVER
+    assert waves.recovery_time(time, value, 0.0, 0.4) == 0.0
+
+
+def test_recovery_time_bad_input():
+    time = np.linspace(0.0, 1e-6, 11)
+    with pytest.raises(waves.WaveError):
+        waves.recovery_time(time, np.ones(11), 0.0, 0.0)
+    with pytest.raises(waves.WaveError):
+        waves.recovery_time(time, np.ones(11), 0.0, math.nan)
+    with pytest.raises(waves.WaveError):
+        waves.recovery_time(time, np.ones(11), 2e-6, 0.5)
+    with pytest.raises(waves.WaveError):
+        waves.recovery_time(time, np.full(11, math.inf), 0.0, 0.5)

@@ -245,6 +245,23 @@ def rise_time(time, value, start: float, fraction: float = 0.9) -> float:
     return _last_exit(time, value, value < level, level, start)
 
 
+def recovery_time(time, value, start: float, level: float) -> float:
+    """Time from start until the value last lies below a level set from outside the window.
+
+    The power-cycle bench takes the level from the value held before the supply fell, so the window may end below
+    it. NEVER is returned when the value still lies below the level at the end, or when its last dip ends after
+    90 % of the window. A level of zero or less raises.
+    """
+    time, value = _check_wave(time, value)
+    if not math.isfinite(level) or level <= 0.0:
+        raise WaveError(f"level {level:g} is not above zero")
+    _check_start(time, start)
+    below = value < level
+    if below[-1]:
+        return NEVER
+    return _last_exit(time, value, below, level, start)
+
+
 def ripple_pct(time, value, window: float = RIPPLE_WINDOW) -> float:
     """Peak-to-peak over the last window seconds over |final| x 100.
 

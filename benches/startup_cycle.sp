@@ -1,0 +1,26 @@
+* bias generator power cycles: a settled block loses its supply for 20 us and gets it back in 1 us, Gear integration
+* The supply ramps in 1 us and holds for 100 us, then falls in 10 us to 0, 0.3 and 0.5 V in turn, stays there for
+* 20 us, returns in 1 us and holds for 100 us each time.
+Vdd vdd 0 PWL(0 0 1u {vdd} 101u {vdd} 111u 0 131u 0 132u {vdd}
++ 232u {vdd} 242u 0.3 262u 0.3 263u {vdd}
++ 363u {vdd} 373u 0.5 393u 0.5 394u {vdd})
+Xdut vdd 0 isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc3 bias_generator
+
+* sinks held at 0.6 V, sources at vdd - 0.6 V from vdd, as in the start-up bench
+Vsnk0 isnk0 0 0.6
+Vsnk1 isnk1 0 0.6
+Vsnk2 isnk2 0 0.6
+Vsnk3 isnk3 0 0.6
+Vsrc0 vdd isrc0 0.6
+Vsrc1 vdd isrc1 0.6
+Vsrc2 vdd isrc2 0.6
+Vsrc3 vdd isrc3 0.6
+
+* reltol = 1e-4 because start-ups at the default have ended in false states of the res_xhigh_po nodes
+.option method=gear maxord=2 reltol=1e-4
+.control
+tran 0.5u 494u 0 0.5u
+set numdgt=15
+wrdata outputs.dat v(vdd) i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3)
+.endc
+.end
