@@ -12,12 +12,15 @@ Vsrc1 vdd isrc1 0.6
 Vsrc2 vdd isrc2 0.6
 Vsrc3 vdd isrc3 0.6
 
-.option method=gear maxord=2
+* reltol = 1e-4 because start-ups at the default have ended in false states of the res_xhigh_po nodes, and uic
+* starts from a discharged block: the operating point at vdd = 0 can put F thousands of volts below ground, a
+* solution of the res_xhigh_po body expression.
+.option method=gear maxord=2 reltol=1e-4
 .csparam tstop = {ramp + 200u}
 .csparam tmax = {min(ramp / 2, 2u)}
 .csparam tramp = {ramp}
 .control
-tran $&tmax $&tstop 0 $&tmax
+tran $&tmax $&tstop 0 $&tmax uic
 set numdgt=15
 wrdata outputs.dat i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3)
 echo "ramp_s = $&tramp"

@@ -16,10 +16,12 @@ Vsrc1 vdd isrc1 0.6
 Vsrc2 vdd isrc2 0.6
 Vsrc3 vdd isrc3 0.6
 
-* reltol = 1e-4 because start-ups at the default have ended in false states of the res_xhigh_po nodes
+* reltol = 1e-4 because start-ups at the default have ended in false states of the res_xhigh_po nodes, and uic
+* starts from a discharged block: the operating point at vdd = 0 can put F thousands of volts below ground, a
+* solution of the res_xhigh_po body expression.
 .option method=gear maxord=2 reltol=1e-4
 .control
-tran 0.5u 494u 0 0.5u
+tran 0.5u 494u 0 0.5u uic
 set numdgt=15
 wrdata outputs.dat v(vdd) i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3)
 .endc

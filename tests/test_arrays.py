@@ -44,7 +44,8 @@ def in_group(cell, device: dict) -> bool:
         return False
     model, (drain, gate, source, body) = device["model"], device["nets"]
     if isinstance(cell, LineArray):
-        return model.endswith("pfet_01v8") and gate in ("pg", "mcg") and body == "vdd"
+        # the start-up's line monitor copies the I_P line too, and stands in the start-up cell
+        return model.endswith("pfet_01v8") and gate in ("pg", "mcg") and body == "vdd" and "pm" not in (drain, source)
     if isinstance(cell, StackArray):
         return model.endswith("nfet_01v8") and gate == "ng" and (drain.endswith("/mid") or source.endswith("/mid"))
     return model.endswith("nfet_01v8") and gate == "sum"

@@ -104,7 +104,7 @@ def test_deck_steps_the_supply(tmp_path):
     setup = benches.Setup(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.8)
     deck = benches.transient_deck(setup, (1.2, 1.25))
     assert "PWL(0 0 1e-06 1.2 0.000201 1.2 0.000202 1.25)" in deck
-    assert "tran 1e-06 0.000281 0 1e-06" in deck
+    assert "tran 1e-06 0.000281 0 1e-06 uic" in deck
     assert f".include {tmp_path / 'cells.spice'}" in deck
     assert "Vsrc3 vdd isrc3 0.6" in deck and "Vsnk0 isnk0 0 0.6" in deck
     assert deck.index("set numdgt=15") < deck.index("wrdata outputs.dat")

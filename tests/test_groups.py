@@ -46,7 +46,7 @@ def in_group(cell, device: dict) -> bool:
         return (not pmos and gate in ("e", "f")) or (pmos and gate in ("m1", "o1"))
     if isinstance(cell, CascodeArray):
         return pmos and gate == "pcb"
-    starts = {"sn", "snb", "sna"}
+    starts = {"sn", "snb", "sna", "sx", "pm"}
     return bool(starts & set(nets)) or any(net.startswith("pu") for net in nets)
 
 

@@ -60,7 +60,9 @@ ROLE_SIZES = {
     "stage2": ("stage2_w", "stage2_l"), "pullup": ("pullup_w", "pullup_l"), "sense": ("sense_w", "sense_l"),
     "injector": ("injector_w", "injector_l"), "inverter_p": ("inverter_p_w", "inverter_p_l"),
     "inverter_n": ("inverter_n_w", "inverter_n_l"), "gate_n": ("gate_n_w", "gate_l"),
-    "gate_p": ("gate_p_w", "gate_l"),
+    "gate_p": ("gate_p_w", "gate_l"), "monitor": ("monitor_w", "monitor_l"),
+    "monitor_diode": ("monitor_diode_w", "monitor_diode_l"), "release": ("release_w", "release_l"),
+    "hold": ("hold_w", "hold_l"),
 }
 
 
@@ -87,6 +89,29 @@ def test_finger_counts(reference):
     assert len(bodies[reference.cells["mirror"].name]) - 1 == 2 * sizes.mirror_units
     pullups = [words for words in bodies[reference.name][1:] if words[-1] == reference.cells["pullup"].name]
     assert len(pullups) == sizes.pullup_count
+    assert len(bodies[reference.cells["monitor"].name]) - 1 == sizes.monitor_fingers
+    assert len(bodies[reference.cells["hold"].name]) - 1 == sizes.hold_fingers
+
+
+# START-UP
+def test_sense_needs_ng_and_the_line_current(reference):
+    # ng keeps its charge when the supply falls, so the sense node is released only through a second device
+    # whose gate carries a copy of the I_P line's current.
+    sense, monitored = instance(reference, "msd"), instance(reference, "msm")
+    assert sense[1:5] == ["sn", "ng", "sx", "vss"]
+    assert monitored[1:5] == ["sx", "pm", "vss", "vss"]
+    assert instance(reference, "mpm")[1:5] == ["pm", "pg", "vdd", "vdd"]
+    assert instance(reference, "mnm")[1:5] == ["pm", "pm", "vss", "vss"]
+    assert sense[-1] == monitored[-1] == reference.cells["sense"].name
+
+
+def test_injector_signal_is_held(reference):
+    assert instance(reference, "mi2n")[1:5] == ["sna", "snb", "vss", "vss"]
+    assert instance(reference, "mi2n")[-1] == reference.cells["release"].name
+    assert instance(reference, "mch")[1:5] == ["vss", "sna", "vss", "vss"]
+    gates = {words[0]: words[2] for words in subcircuits(reference.spice())[reference.name][1:]}
+    assert gates["Xmij1"] == gates["Xmij2"] == gates["Xmtn1"] == gates["Xmtn2"] == "sna"
+    assert gates["Xmtp1"] == gates["Xmtp2"] == "snb"
 
 
 def test_kx_body_is_its_source(reference):
@@ -152,7 +177,7 @@ def test_reference_refuses_a_stack_without_a_larger_drain_side():
 
 
 @pytest.mark.parametrize("field, value", [("cascode_w", 27.1), ("rp_w", 0.7), ("gate_l", 0.14),
-                                          ("stack_drain_w", 0.3)])
+                                          ("stack_drain_w", 0.3), ("monitor_w", 0.41), ("hold_l", 0.1)])
 def test_refusal_names_the_size(field, value):
     sizes = dataclasses.replace(ReferenceSizes.load(), **{field: value})
     with pytest.raises(CellError, match=f"CurrentReference: {field} = {value}"):

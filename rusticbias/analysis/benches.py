@@ -143,7 +143,9 @@ def transient_deck(setup: Setup, supplies, window: float = WINDOW, holds=None, t
     """Start-up from a 1 us supply ramp to the first supply, then a 1 us step to each next supply and a hold.
 
     The waves are written with 15 digits, because ngspice's steps can shrink below the nine digits of wrdata's
-    default and repeat a time, which the wave reader refuses.
+    default and repeat a time, which the wave reader refuses. The run starts from a discharged block (uic),
+    because the operating point at vdd = 0 can put F thousands of volts below ground, a solution of the
+    res_xhigh_po body expression.
     """
     ends = stair_ends(window, holds_for(supplies) if holds is None else holds)
     corners = [(0.0, 0.0), (RAMP, supplies[0])]
@@ -155,7 +157,7 @@ def transient_deck(setup: Setup, supplies, window: float = WINDOW, holds=None, t
             + includes(setup, netlist)
             + f"Vdd vdd 0 PWL({wave})\n" + load(cell, held)
             + ".option method=gear maxord=2 reltol=1e-4\n"
-            + f".control\n{temperature_line(temp)}tran {STEP:g} {ends[-1]:.9g} 0 {STEP:g}\nwrnodev final.ic\n"
+            + f".control\n{temperature_line(temp)}tran {STEP:g} {ends[-1]:.9g} 0 {STEP:g} uic\nwrnodev final.ic\n"
             + f"set numdgt=15\nwrdata outputs.dat {currents}\n.endc\n.end\n")
 
 

@@ -345,17 +345,19 @@ class PnpCell(BlockPart):
 # START-UP
 @dataclass(frozen=True, kw_only=True)
 class StartUp(BlockPart):
-    """The start-up: the pull-up chain, the sense device, two inverters, two injectors and the preset gates.
+    """The start-up: the pull-up chain, the sense pair, the line monitor, the inverters, the hold
+    capacitor, two injectors and the preset gates.
 
     The chain's fingers stand in series on shared diffusion with no contact between them,
-    CHAIN_ROW to a row, and the rows are joined at their ends. The NMOS stand in a p-tap
-    ring and the PMOS in one n-well with an n-tap ring.
+    CHAIN_ROW to a row, and the rows are joined at their ends. The NMOS stand in a p-tap ring and
+    the PMOS in one n-well with an n-tap ring.
     """
 
     name: str = "startup"
     reference: CurrentReference = field(default_factory=CurrentReference)
 
-    roles = ("pullup", "sense", "inverter_p", "inverter_n", "injector", "gate_n", "gate_p")
+    roles = ("pullup", "sense", "monitor", "monitor_diode", "inverter_p", "inverter_n", "release", "hold",
+             "injector", "gate_n", "gate_p")
 
     def check(self) -> None:
         kind = type(self).__name__
@@ -378,15 +380,18 @@ class StartUp(BlockPart):
 
         def pair_row(role: str, field_name: str) -> RowSpec:
             fingers = []
-            for index, (_, _, (drain, gate, source, _)) in enumerate(found[role]):
-                fingers.append((drain, gate, source) if index % 2 == 0 else (source, gate, drain))
+            for _, cell, (drain, gate, source, _) in found[role]:
+                for _ in range(cell.fingers):
+                    fingers.append((drain, gate, source) if len(fingers) % 2 == 0 else (source, gate, drain))
             cell = found[role][0][1]
             return row_of(fingers, cell.w, cell.l, field_name)
 
         # NMOS
-        (_, sense, (sense_drain, sense_gate, sense_source, body_n)), = found["sense"]
-        nmos = (row_of([(sense_source, sense_gate, sense_drain)], sense.w, sense.l, "sense_w"),
-                pair_row("inverter_n", "inverter_n_w"), pair_row("injector", "injector_w"),
+        (_, sense, (sense_drain, ng, middle, body_n)), (_, _, (_, monitored, sense_source, _)) = found["sense"]
+        sense_row = row_of([(sense_source, monitored, middle), (middle, ng, sense_drain)], sense.w, sense.l,
+                           "sense_w")
+        nmos = (sense_row, pair_row("monitor_diode", "monitor_diode_w"), pair_row("inverter_n", "inverter_n_w"),
+                pair_row("release", "release_w"), pair_row("hold", "hold_w"), pair_row("injector", "injector_w"),
                 pair_row("gate_n", "gate_n_w"))
 
         # PMOS CHAIN
@@ -400,7 +405,8 @@ class StartUp(BlockPart):
             inner = frozenset(fingers[index][2] for index in range(len(fingers) - 1))
             bare |= inner
             rows.append(row_of(fingers, cell.w, cell.l, "pullup_w", bare=inner))
-        pmos = tuple(rows) + (pair_row("inverter_p", "inverter_p_w"), pair_row("gate_p", "gate_p_w"))
+        pmos = tuple(rows) + (pair_row("monitor", "monitor_w"), pair_row("inverter_p", "inverter_p_w"),
+                              pair_row("gate_p", "gate_p_w"))
         return [Group(f"{self.name}_n", "n", nmos, body_n), Group(f"{self.name}_p", "p", pmos, body_p, frozenset(bare))]
 
     def draw(self) -> Layout:

@@ -31,8 +31,10 @@ class CurrentReference(WiredBlock):
 
     The bias lines are ports for the distribution tile: pg (the I_P gate line), mcg (the M_C gate
     line) and pcb (the PMOS cascode bias). The start-up presets the CTAT loop while it injects,
-    tying mcg to pg and the Miller capacitor's node z to the amplifier's mirror node m1, and the
-    injectors and the preset gates share one buffered signal so that both let go together.
+    tying mcg to pg and the Miller capacitor's node z to the amplifier's mirror node m1. The
+    sense node is pulled down only while ng is up and a copy of one line finger carries current,
+    because ng keeps its charge when the supply falls. The injectors and the NMOS preset gates
+    share the buffered signal sna, and the PMOS preset gates let go first, never after them.
     """
 
     name: str = "current_reference"
@@ -82,6 +84,11 @@ class CurrentReference(WiredBlock):
             "inverter_n": lambda: Nfet(name=f"{prefix}_inverter_n", w=s.inverter_n_w, l=s.inverter_n_l),
             "gate_n": lambda: Nfet(name=f"{prefix}_gate_n", w=s.gate_n_w, l=s.gate_l),
             "gate_p": lambda: Pfet(name=f"{prefix}_gate_p", w=s.gate_p_w, l=s.gate_l),
+            "monitor": lambda: Pfet(name=f"{prefix}_monitor", w=s.monitor_w, l=s.monitor_l,
+                                    fingers=s.monitor_fingers),
+            "monitor_diode": lambda: Nfet(name=f"{prefix}_monitor_diode", w=s.monitor_diode_w, l=s.monitor_diode_l),
+            "release": lambda: Nfet(name=f"{prefix}_release", w=s.release_w, l=s.release_l),
+            "hold": lambda: Nfet(name=f"{prefix}_hold", w=s.hold_w, l=s.hold_l, fingers=s.hold_fingers),
         }
         return build_cells(self, makers, size_name)
 
@@ -125,11 +132,15 @@ class CurrentReference(WiredBlock):
             ("cdng", "decap", ("ng", "vss")),
 
             # start-up
-            ("msd", "sense", ("sn", "ng", "vss", "vss")),
+            ("msd", "sense", ("sn", "ng", "sx", "vss")),
+            ("msm", "sense", ("sx", "pm", "vss", "vss")),
+            ("mpm", "monitor", ("pm", "pg", "vdd", "vdd")),
+            ("mnm", "monitor_diode", ("pm", "pm", "vss", "vss")),
             ("mi1p", "inverter_p", ("snb", "sn", "vdd", "vdd")),
             ("mi1n", "inverter_n", ("snb", "sn", "vss", "vss")),
             ("mi2p", "inverter_p", ("sna", "snb", "vdd", "vdd")),
-            ("mi2n", "inverter_n", ("sna", "snb", "vss", "vss")),
+            ("mi2n", "release", ("sna", "snb", "vss", "vss")),
+            ("mch", "hold", ("vss", "sna", "vss", "vss")),
             ("mij1", "injector", ("pg", "sna", "vss", "vss")),
             ("mij2", "injector", ("pcb", "sna", "vss", "vss")),
             ("mtn1", "gate_n", ("mcg", "sna", "pg", "vss")),

@@ -77,6 +77,16 @@ class ReferenceSizes:
     gate_n_w: float
     gate_p_w: float
     gate_l: float
+    monitor_w: float            # PMOS copy of one line finger that reads the I_P line's current
+    monitor_l: float
+    monitor_fingers: int
+    monitor_diode_w: float
+    monitor_diode_l: float
+    release_w: float            # pull-down of the injector signal, long so that the pulse outlasts the sense
+    release_l: float
+    hold_w: float               # NMOS gate capacitance on the injector signal
+    hold_l: float
+    hold_fingers: int
 
     # TILE WEIGHTS
     source_ip_fingers: int      # line fingers on the I_P line in each sourcing output

@@ -4,6 +4,8 @@
 * fingers or units of one kit device. Each self-cascode unit has its own inner node, named after the unit.
 * Edited by hand for the core of 16 fingers of 20/2 um with K = 8 (R_P of five 38.26 um segments, 28 I_P and
 * 4 I_C fingers a copy), from the sizes file that the sizing script wrote for it.
+* Edited by hand for the start-up's line monitor, in series with the sense device, and the hold of the injector
+* signal (a 0.42/19 um pull-down and 2 x 20/10 um of NMOS gate).
 
 .subckt bias_generator_hand vdd vss isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc3
 
@@ -64,12 +66,16 @@ Xcdmcg mcg vdd sky130_fd_pr__cap_mim_m3_1 W=23 L=23 m=2
 Xcdpcb pcb vdd sky130_fd_pr__cap_mim_m3_1 W=23 L=23 m=2
 Xcdng ng vss sky130_fd_pr__cap_mim_m3_1 W=23 L=23 m=2
 
-* REFERENCE: START-UP SENSE, INVERTERS, INJECTORS AND PRESET GATES
-Xmsd sn ng vss vss sky130_fd_pr__nfet_01v8 W=2 L=1
+* REFERENCE: START-UP SENSE, LINE MONITOR, INVERTERS, HOLD, INJECTORS AND PRESET GATES
+Xmsd sn ng sx vss sky130_fd_pr__nfet_01v8 W=2 L=1
+Xmsm sx pm vss vss sky130_fd_pr__nfet_01v8 W=2 L=1
+Xmpm pm pg vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=2 m=2
+Xmnm pm pm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4
 Xmi1p snb sn vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
 Xmi1n snb sn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1
 Xmi2p sna snb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-Xmi2n sna snb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1
+Xmi2n sna snb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=19
+Xmch vss sna vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 m=2
 Xmij1 pg sna vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2
 Xmij2 pcb sna vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2
 Xmtn1 mcg sna pg vss sky130_fd_pr__nfet_01v8 W=12 L=0.5
