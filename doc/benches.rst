@@ -12,7 +12,9 @@ ngspice with one thread and print one value per output under the row's
 figure name, so that every output is judged.
 
 Every start-up is a 1 us supply ramp followed by 200 us of Gear integration
-(``method=gear maxord=2 reltol=1e-4``) with a largest step of 1 us. At ff,
+(``method=gear maxord=2 reltol=1e-4``) with a largest step of 1 us, from a
+discharged block (``uic``), because the operating point at vdd = 0 can put
+the top of R_C thousands of volts below ground. At ff,
 125 C, 1.2 V, at tt, 27 C, 1.8 V and at ss, -40 C, 1.95 V a largest step of
 50 ns gave the same settled state to the six digits that ``wrnodev`` writes.
 

@@ -143,9 +143,10 @@ I_P gate line and the Miller capacitor's node to the amplifier's mirror node,
 so the loop needs to slew only the 10 to 20 mV between the two lines' final
 values, about 3 us, after the injectors let go.
 
-Run: ``python -m rusticbias.analysis.studies startup`` at commit e7267d9, with
-the core of 16 fingers of 20/2 um and K = 8, beside the first design's run at
-commit b06caa6. A current has settled when it stays within 10 % of its final
+Run: ``python -m rusticbias.analysis.studies startup`` on the tree of commit
+03408c1, with the core of 16 fingers of 20/2 um and K = 8 and the start-up
+with its line monitor and held injector signal, beside the first design's run
+at commit b06caa6. A current has settled when it stays within 10 % of its final
 value. Each figure is counted from the end of the ramp.
 
 .. list-table::
@@ -166,8 +167,8 @@ value. Each figure is counted from the end of the ramp.
      - ngspice
      - 0.441
      - 0.512
-     - 23.6
-     - 33.1
+     - 32.1
+     - 34.2
      - 35.1, 25.3
    * - tt
      - 27
@@ -175,8 +176,8 @@ value. Each figure is counted from the end of the ramp.
      - ngspice
      - 0.494
      - 0.503
-     - 19.8
-     - 29.2
+     - 22.4
+     - 27.7
      - 8.2, 22.1
    * - ff
      - 125
@@ -184,8 +185,8 @@ value. Each figure is counted from the end of the ramp.
      - ngspice
      - 0.575
      - 0.435
-     - 12.7
-     - 11.8
+     - 22.4
+     - 13.9
      - 19.6, 25.7
    * - ff
      - 125
@@ -193,8 +194,8 @@ value. Each figure is counted from the end of the ramp.
      - ngspice
      - 0.578
      - 0.435
-     - 17.4
-     - 21.2
+     - 19.7
+     - 19.7
      - 10.2, 15.1
    * - ff
      - 125
@@ -202,8 +203,8 @@ value. Each figure is counted from the end of the ramp.
      - card
      - 0.575
      - 0.547
-     - 12.7
-     - 16.5
+     - 22.4
+     - 12.6
      - 19.6, 28.7
    * - ff
      - 125
@@ -211,18 +212,20 @@ value. Each figure is counted from the end of the ramp.
      - card
      - 0.578
      - 0.547
-     - 17.3
-     - 19.5
+     - 19.7
+     - 18.1
      - 10.1, 13.2
 
 With a 1 ms ramp both currents had settled by the end of the ramp at every
 point of this study, and the final values agree with the 1 us ramp's to the
-printed digit. The ripple over the last 50 us of every run is below 1.2e-5 %.
-The slowest figure of the new core, 33.1 us for I_C at ss, -40 C, 1.2 V, is
-within the 50 us of the start-up row, which the block's own start-up bench
-judges at every corner, supply and ramp (19.43 us at worst for the outputs).
+printed digit. The ripple over the last 50 us of every run is below 1.5e-5 %.
+The slowest figure, 34.2 us for I_C at ss, -40 C, 1.2 V, is within the 50 us
+of the start-up row. These figures count an overshoot as well, and the held
+injector signal drives both currents above their final values for longer,
+while the block's own start-up bench asks only that each output stays above
+90 % and reads 14.13 us at worst for the outputs.
 In the first design the slowest was 35.1 us for I_P at the same point, where
 the injectors held the lines until about 19 us and I_P then climbed back as
 the cascode bias line pcb settled through a bias branch that has run out of
 headroom. The card view at 125 C, where the margin was thin in the
-prototype, settles within 19.5 us.
+prototype, settles within 22.4 us.

@@ -249,8 +249,8 @@ Findings
      - A hold kept past the injectors at ff, 27 C, 1.2 V left the outputs at
        0.004 uA.
      - high
-     - The injectors and the preset gates are driven by one buffered signal,
-       so they let go at the same instant.
+     - The injectors and the NMOS preset gates are driven by one buffered
+       signal, and the PMOS preset gates by its inverse, which lets go first.
      - Step 6, ``CurrentReference`` (the connections of ``mij1``, ``mij2``
        and the gates ``mtn1`` to ``mtp2``) and its start-up study, and row ``startup_on`` of the block's start-up
        bench at every corner on the schematic.
@@ -410,3 +410,9 @@ Findings
        refuses a drain-side finger over 22.44 um with a message that names
        stack_drain_w.
      - ``tests/test_arrays.py::test_stack_finger_past_latchup_reach_is_refused``.
+   * - 37. The start-up read ng alone
+     - After 20 us at 0 V, ng held charge; outputs took 88.8 us (ss, 125 C,
+       1.2 V).
+     - high
+     - A line-current monitor gates the sense; the injector signal is held.
+     - Row ``startup_cycle``, fault ``startup_monitor_tied``.

@@ -67,13 +67,29 @@ Decoupling
 
 Start-up
   A chain of 100 pfet 0.42/1 um devices with their gates on vss raises the
-  sense node SN, and an NMOS on the NMOS line pulls it down once the core
-  conducts. Two inverters buffer SN. Their output drives both injectors
-  (nfet 0.42/2 um, on pg and on pcb) and the preset: transmission gates
-  (12/0.5 um nfet, 24/0.5 um pfet) that tie mcg to pg and the Miller
-  capacitor's node Z to the amplifier's mirror node M1. Because one
-  signal drives the injectors and the preset, both let go at the same
-  instant, never the preset after the injectors.
+  sense node SN. Two nfet 2/1 um in series pull it down: MSD on the NMOS
+  line NG and MSM on node PM, where a copy of the I_P line (two fingers of
+  10/2 um, the W/L of one line finger) feeds a diode-connected nfet
+  0.42/4 um. SN is therefore released only while NG is up and the I_P line
+  carries current. Two inverters buffer SN. The first drives the PMOS
+  preset gates (SNB), and the second drives both injectors (nfet 0.42/2 um,
+  on pg and on pcb) and the NMOS preset gates (SNA). The preset gates
+  (12/0.5 um nfet, 24/0.5 um pfet) tie mcg to pg and the Miller
+  capacitor's node Z to the amplifier's mirror node M1. SNA is pulled down
+  by a 0.42/19 um nfet against the gate of two 20/10 um nfet, so the
+  injectors fade out after SN falls (2.5 us at ss, -40 C, 1.2 V, in the
+  budget of the start-up bench notes), and the PMOS preset gates always let
+  go first.
+
+MSD alone cannot tell a running core from a stopped one after a power
+cycle. NG keeps much of its charge when the supply falls, because only the
+long NMOS stacks discharge it, and the supply's return couples it up again,
+so MSD alone holds SN low while the core is off and the core has to
+regenerate from leakage. The line monitor closes that gap, since pg follows
+vdd through its decoupling and the copy carries no current until the core
+runs. The hold on SNA keeps the injectors on long enough to drive the core
+past its final current even when NG starts high, so the core settles from
+above as it does after a fresh start.
 
 We preset node Z rather than the amplifier's output O1. O1 reaches Cc only
 through Rz, with a time constant Rz Cc of about 8 us, so a preset of O1
