@@ -102,8 +102,8 @@ alike, and so do the four sources.
      - -40
      - 0.878
      - 0.718
-     - not measured
-     - not measured
+     - missed, unsettled
+     - missed, unsettled
    * - tt
      - 27
      - 0.664
@@ -120,8 +120,8 @@ alike, and so do the four sources.
      - -40
      - 0.817
      - 0.657
-     - not measured
-     - not measured
+     - missed, unsettled
+     - missed, unsettled
    * - ss
      - 27
      - 0.584
@@ -138,8 +138,8 @@ alike, and so do the four sources.
      - -40
      - 0.987
      - 0.812
-     - not measured
-     - not measured
+     - missed, unsettled
+     - missed, unsettled
    * - ff
      - 27
      - 0.778
@@ -154,15 +154,17 @@ alike, and so do the four sources.
      - 0.550
 
 The binding row (4 %/V) is met on the schematic at all nine points, worst
-0.987 %/V for the sinks at ff, -40 C. The stretch figure is 2.33 %/V at worst
-where it was measured (sinks at ss, 27 C). At -40 C the 1.0 V sweep did not
-settle, so it was left out:
+0.987 %/V for the sinks at ff, -40 C. The stretch row is met at 27 and 125 C
+(2.33 %/V at worst, sinks at ss, 27 C) and missed at -40 C, where the outputs
+at 1.0 V stay far below their 1.8 V values and do not settle, so the bench
+prints no figure there:
 
 - tt and ff: the start-up at 1.0 V still moved 0.70 % and 0.58 % over the
   last 20 us of its 200 us window.
 - ss: the 1.05 V hold still moved 3.6 %. At 1.0 V the sinks read
-  0.345 uA at the end of the window. A 2 ms start-up at 1.0 V, run once with
-  the same load, settled at 0.373 uA only after about 1 ms.
+  0.345 uA at the end of the window, against 0.8555 uA at 1.8 V. A 2 ms
+  start-up at 1.0 V, run once with the same load, settled at 0.373 uA only
+  after about 1 ms, 56 % below the 1.8 V value.
 
 .. list-table:: dc, iout_ua (sinks / sources)
    :header-rows: 1
