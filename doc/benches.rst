@@ -993,4 +993,7 @@ amplifier then holds M_C off. It held for 3 ms more. With a largest step of
 state, the first design settled there with both ramps, and a core of 32
 fingers of 10/2 um with K = 8 did too. The start-up rows judge the outputs
 only and pass this state, so it is listed in ``signoff/pending`` as
-``rusticbias:study:startup_false_state``.
+``rusticbias:study:startup_false_state``. The start-up bench has run with
+reltol = 1e-4 from a discharged block (``uic``) since commit 03408c1, and in
+``make test`` on that tree it read 0.891 uA (sinks) and 0.905 uA (sources)
+at this point.
