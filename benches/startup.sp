@@ -15,7 +15,10 @@ Vsrc3 vdd isrc3 0.6
 * reltol = 1e-4 because start-ups at the default have ended in false states of the res_xhigh_po nodes, and uic
 * starts from a discharged block: the operating point at vdd = 0 can put F thousands of volts below ground, a
 * solution of the res_xhigh_po body expression.
-.option method=gear maxord=2 reltol=1e-4
+* abstol = 10 pA and vntol = 10 uV: with the defaults (1 pA, 1 uV) a 1 ms ramp at ss 125 C spent up to 600
+* CPU-s crossing vdd = 0.6 to 0.7 V, and every figure agreed within 0.5 us and 5e-5 of the outputs. A vntol of
+* 100 uV ended in a false state (8.6 uA at ss -40 C 1.2 V, 1 ms ramp).
+.option method=gear maxord=2 reltol=1e-4 abstol=1e-11 vntol=1e-5
 .csparam tstop = {ramp + 200u}
 .csparam tmax = {min(ramp / 2, 2u)}
 .csparam tramp = {ramp}
