@@ -2,21 +2,26 @@ Start-up benches of the bias generator
 ======================================
 
 ``benches/startup.sp`` ramps vdd from 0 V in 1 us or 1 ms and runs 200 us
-more with Gear integration and reltol = 1e-4, with every sink held at 0.6 V
+more with Gear integration, reltol = 1e-4, abstol = 10 pA and vntol = 10 uV,
+with every sink held at 0.6 V
 and every source at vdd - 0.6 V. The run starts from a discharged block
 (``uic``), because the operating point at vdd = 0 can put the top of R_C
 thousands of volts below ground, a solution of the res_xhigh_po body
-expression from which the start-up ends in a false state. ``python -m rusticbias.analysis.post startup`` prints, for each of
-the eight outputs, the time from the ramp's end until the output stays above
-90 % of its final value, the final value, and the peak-to-peak over the last
-50 us over the final value. The largest time step is half the ramp, at most
-2 us.
+expression from which the start-up ends in a false state. With ngspice's
+default abstol and vntol (1 pA, 1 uV) the 1 ms ramps at 125 C crawled
+through vdd = 0.6 to 0.7 V for up to 600 CPU-s a run, and every figure
+agreed with the looser tolerances within 0.5 us and 5e-5 of the outputs. A
+vntol of 100 uV ended in a false state. ``python -m rusticbias.analysis.post
+startup`` prints, for each of the eight outputs, the time from the ramp's end
+until the output stays above 90 % of its final value, the final value, and
+the peak-to-peak over the last 50 us over the final value. The largest time
+step is half the ramp, at most 2 us.
 
 Results on the schematic
 ------------------------
 
 Run: ``signoff sim signoff/bias_generator.toml startup --corner X --schematic``
-for tt, ss and ff on the tree of commit 03408c1. Each row holds at every one of
+for tt, ss and ff on the tree of commit 6e7b545. Each row holds at every one of
 the 18 points of its corner (both ramps, 1.2, 1.8 and 1.95 V, -40, 27 and
 125 C).
 
@@ -30,15 +35,15 @@ the 18 points of its corner (both ramps, 1.2, 1.8 and 1.95 V, -40, 27 and
    * - tt
      - 11.51 (-40 C, 1.2 V, 1 us ramp)
      - 0.969 (125 C, 1.2 V)
-     - 2.1e-05
+     - 2.0e-05
    * - ss
      - 14.13 (-40 C, 1.2 V, 1 us ramp)
      - 0.870 (125 C, 1.2 V)
-     - 2.2e-05
+     - 1.8e-05
    * - ff
      - 9.45 (-40 C, 1.2 V, 1 us ramp)
      - 1.111 (125 C, 1.2 V)
-     - 1.9e-05
+     - 2.2e-05
 
 Every 1 ms ramp had settled by the end of the ramp. The limits are 50 us,
 0.5 uA and the project's own 1 %.
@@ -58,7 +63,7 @@ of the return over the same value. Row ``startup_cycle`` holds the time to
 50 us at every corner, supply and temperature.
 
 Run: ``signoff sim signoff/bias_generator.toml startup_cycle --corner X
---schematic`` for tt, ss and ff on the tree of commit 03408c1.
+--schematic`` for tt, ss and ff on the tree of commit 6e7b545.
 
 .. list-table::
    :header-rows: 1
@@ -68,21 +73,21 @@ Run: ``signoff sim signoff/bias_generator.toml startup_cycle --corner X
      - After 0.3 V (us)
      - After 0.5 V (us)
    * - tt
-     - 15.72 (27 C, 1.2 V)
-     - 20.71 (-40 C, 1.2 V)
-     - 17.97 (125 C, 1.2 V)
+     - 15.24 (27 C, 1.2 V)
+     - 20.55 (-40 C, 1.2 V)
+     - 17.98 (125 C, 1.2 V)
    * - ss
-     - 12.43 (-40 C, 1.2 V)
-     - 24.03 (-40 C, 1.2 V)
-     - 19.44 (125 C, 1.2 V)
+     - 12.44 (-40 C, 1.2 V)
+     - 23.84 (-40 C, 1.2 V)
+     - 19.43 (125 C, 1.2 V)
    * - ff
-     - 19.62 (27 C, 1.2 V)
-     - 17.60 (-40 C, 1.2 V)
+     - 19.64 (27 C, 1.2 V)
+     - 17.48 (-40 C, 1.2 V)
      - 15.12 (125 C, 1.2 V)
 
 Each figure is the slowest output at the slowest point of its corner, and
-each slowest point is at 1.2 V. Before the return every output was under
-0.76 % of its held value after 0 V, and under 1.05 % after 0.3 V. A 0.5 V
+each slowest point is at 1.2 V. Before the return every output was at most
+1.42 % of its held value after 0 V, and at most 1.03 % after 0.3 V. A 0.5 V
 dip left the outputs at up to 0.86 % at -40 C, 1.20 % at 27 C and 6.56 % at
 125 C, so at 27 and 125 C the core had not quite stopped, and the figure is
 its recovery from a low current.
