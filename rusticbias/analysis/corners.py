@@ -13,20 +13,28 @@ class Corner:
     process: str
     temp: float
     vdd: float = 1.8
+    passive: str | None = None  # res and cap corner where it crosses the devices' own
 
     def __post_init__(self):
         if self.process not in PASSIVES:
             raise ValueError(f"unknown process corner {self.process!r}; one of {', '.join(PASSIVES)}")
+        if self.passive is not None and self.passive not in RESCAP:
+            raise ValueError(f"unknown passive corner {self.passive!r}; one of {', '.join(RESCAP)}")
+
+    @property
+    def passives(self) -> str:
+        return self.passive or PASSIVES[self.process]
 
     @property
     def label(self) -> str:
-        return f"{self.process} {self.temp:g} C {self.vdd:g} V"
+        crossed = f" res/cap {self.passive}" if self.passive else ""
+        return f"{self.process}{crossed} {self.temp:g} C {self.vdd:g} V"
 
 
 def header(corner: Corner) -> str:
     """Model and corner lines as the sign-off writes them for one run."""
     root = model_library().parent
-    passive = PASSIVES[corner.process]
+    passive = corner.passives
     rescap = f"res_{RESCAP[passive]}__cap_{RESCAP[passive]}"
     lines = [f"* {corner.label}"]
     lines += [f".param {name}={value}" for name, value in
