@@ -71,14 +71,16 @@ def test_main_fails_without_a_folder(tmp_path, monkeypatch):
 
 # POWER CYCLES
 HELD = 1e-6
-FALLS = ((101e-6, 0.0), (232e-6, 0.3), (363e-6, 0.5))   # fall start and dip, as in benches/startup_cycle.sp
+END = 541e-6
+FALLS = ((101e-6, 0.0, 20e-6), (192e-6, 0.3, 20e-6), (283e-6, 0.5, 20e-6), (374e-6, 0.75, 20e-6),
+         (465e-6, 0.7, 5e-6))   # fall start, dip and time at the dip, as in benches/startup_cycle.sp
 
 
 def cycle_supply(time, level=1.2):
     points = [(0.0, 0.0), (1e-6, level)]
-    for start, dip in FALLS:
-        points += [(start, level), (start + 10e-6, dip), (start + 30e-6, dip), (start + 31e-6, level)]
-    points.append((494e-6, level))
+    for start, dip, hold in FALLS:
+        points += [(start, level), (start + 10e-6, dip), (start + 10e-6 + hold, dip), (start + 11e-6 + hold, level)]
+    points.append((END, level))
     times, values = zip(*points)
     return np.interp(time, times, values)
 
@@ -87,8 +89,8 @@ def recovering(tau=10e-6, fraction=1.0):
     """Every output on after the first ramp, off while the supply is down, back exponentially after each return."""
     def wave(time):
         value = np.where(time < 1e-6, 0.0, HELD)
-        for start, _ in FALLS:
-            back = start + 31e-6
+        for start, _, hold in FALLS:
+            back = start + 11e-6 + hold
             down = (time > start + 1e-6) & (time < back)
             value = np.where(down, 1e-10, value)
             after = time >= back
@@ -97,8 +99,8 @@ def recovering(tau=10e-6, fraction=1.0):
     return wave
 
 
-def write_cycle(folder, waves: dict, supply=cycle_supply, points: int = 9881):
-    time = np.linspace(0.0, 494e-6, points)
+def write_cycle(folder, waves: dict, supply=cycle_supply, points: int = 10821):
+    time = np.linspace(0.0, END, points)
     columns = [time, supply(time)]
     for name in OUTPUTS:
         columns += [time, -waves.get(name, recovering())(time)]   # sinks and sources read negative in the deck
@@ -109,8 +111,8 @@ def test_cycle_recovery_against_hand_value(tmp_path):
     # An exponential return with tau = 10 us reaches 90 % of the held value after tau ln 10 = 23.03 us.
     write_cycle(tmp_path, {})
     rows = post.cycle_figures(tmp_path)
-    assert len(rows) == 3 * len(OUTPUTS)
-    assert sorted({round(row[1], 3) for row in rows}) == [0.0, 0.3, 0.5]
+    assert len(rows) == len(FALLS) * len(OUTPUTS)
+    assert sorted({round(row[1], 3) for row in rows}) == pytest.approx([0.0, 0.3, 0.5, 0.7, 0.75], abs=1e-9)
     for _, _, settle, before in rows:
         assert settle == pytest.approx(10.0 * np.log(10.0), abs=0.1)
         assert before == pytest.approx(0.01, abs=1e-3)
@@ -128,25 +130,25 @@ def test_cycle_level_just_inside_and_past(tmp_path):
 
 
 def test_cycle_slow_and_fast_outputs_are_judged_apart(tmp_path):
-    write_cycle(tmp_path, {"isnk2": recovering(tau=30e-6), "isrc3": recovering(tau=5e-6)})
+    write_cycle(tmp_path, {"isnk2": recovering(tau=20e-6), "isrc3": recovering(tau=5e-6)})
     rows = {row[0]: row[2] for row in post.cycle_figures(tmp_path)}
-    assert rows["isnk2"] == pytest.approx(69.08, abs=0.2)
+    assert rows["isnk2"] == pytest.approx(46.05, abs=0.2)
     assert rows["isrc3"] == pytest.approx(11.51, abs=0.1)
 
 
 def test_cycle_dead_block_fails_every_cycle(tmp_path):
     write_cycle(tmp_path, {"isnk0": lambda time: np.full_like(time, 1e-13)})
     rows = [row for row in post.cycle_figures(tmp_path) if row[0] == "isnk0"]
-    assert len(rows) == 3 and all(row[2] == NEVER_US for row in rows)
+    assert len(rows) == len(FALLS) and all(row[2] == NEVER_US for row in rows)
 
 
 @pytest.mark.parametrize("supply, message", [
     (lambda time: np.full_like(time, 1.2), "first sample"),
     (lambda time: -cycle_supply(time), "first sample"),
-    (lambda time: np.where(time > 480e-6, 0.0, cycle_supply(time)), "ends with the supply down"),
-    (lambda time: np.where(time > 360e-6, 1.2, cycle_supply(time)), "returns 2 times"),
+    (lambda time: np.where(time > 530e-6, 0.0, cycle_supply(time)), "ends with the supply down"),
+    (lambda time: np.where(time > 370e-6, 1.2, cycle_supply(time)), "returns 3 times"),
 ])
-def test_cycle_supply_must_show_three_falls(tmp_path, supply, message):
+def test_cycle_supply_must_show_every_fall(tmp_path, supply, message):
     write_cycle(tmp_path, {}, supply=supply)
     with pytest.raises(PostError, match=message):
         post.cycle_figures(tmp_path)
@@ -173,7 +175,7 @@ def test_cycle_main_prints_every_output_and_cycle(tmp_path, capsys):
     write_cycle(tmp_path, {})
     assert post.main(["cycle", "--folder", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
-    assert printed.count("settle_us = ") == 3 * len(OUTPUTS)
+    assert printed.count("settle_us = ") == len(FALLS) * len(OUTPUTS)
     assert "* isnk0 after 0.3 V" in printed
     (tmp_path / "outputs.dat").unlink()
     assert post.main(["cycle", "--folder", str(tmp_path)]) == 2

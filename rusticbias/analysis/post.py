@@ -13,7 +13,7 @@ OUTPUTS = ("isnk0", "isnk1", "isnk2", "isnk3", "isrc0", "isrc1", "isrc2", "isrc3
 NEVER_US = 1e9      # printed for an output that never settles, so that the row fails rather than the run
 DEAD = 1e-9         # A; an output under this at the end of the window never came up
 SUPPLY_BAND = 1e-3  # V; the supply is at its level within this
-CYCLES = 3          # supply falls of the power-cycle deck
+CYCLES = 5          # supply falls of the power-cycle deck
 SETTLED = 0.9       # share of the held value that an output must keep after a return
 
 
