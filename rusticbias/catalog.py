@@ -91,7 +91,8 @@ def group_cells() -> list[Cell]:
                      injector_l=1.0, inverter_p_w=1.0, inverter_p_l=0.3, inverter_n_w=0.5, inverter_n_l=0.5,
                      gate_n_w=4.0, gate_p_w=8.0, gate_l=0.3, monitor_w=4.0, monitor_l=1.0, monitor_fingers=3,
                      monitor_diode_w=0.5, monitor_diode_l=2.0, release_w=0.5, release_l=8.0, hold_w=6.0, hold_l=4.0,
-                     hold_fingers=3)
+                     hold_fingers=3, sense_fingers=3, copy_n_w=0.5, copy_n_l=2.0, copy_p_w=1.0, copy_p_l=0.5,
+                     copy_fingers=3)
     return [
         KxArray(),
         KxArray(name="kx_array_w10_l4", line=kx_line, rows_count=2),

@@ -10,6 +10,7 @@ from rusticbias.blocks.groups import CascodeArray, CtatAmplifier, KxArray, PnpCe
 from rusticbias.catalog import signoff_cells
 from rusticbias.cell import CellError
 from rusticbias.checks import check_common_centroid, read_gates, well_edge_margins
+from rusticbias.primitives.mos import finger_islands
 
 from .netlists import flatten
 from .test_arrays import PROBED, local, signature
@@ -46,7 +47,7 @@ def in_group(cell, device: dict) -> bool:
         return (not pmos and gate in ("e", "f")) or (pmos and gate in ("m1", "o1"))
     if isinstance(cell, CascodeArray):
         return pmos and gate == "pcb"
-    starts = {"sn", "snb", "sna", "sx", "pm"}
+    starts = {"sn", "snb", "sna", "sx", "pm", "nq"}
     return bool(starts & set(nets)) or any(net.startswith("pu") for net in nets)
 
 
@@ -131,6 +132,31 @@ def test_chain_contacts_only_the_row_ends(tmp_path):
     assert "sn" not in StartUp().ports
 
 
+# START-UP SENSE PAIR AND NG COPY
+@pytest.mark.parametrize("cell", [cell for cell in GROUPS if isinstance(cell, StartUp)], ids=lambda cell: cell.name)
+def test_sense_pair_and_copy_fingers(cell, tmp_path):
+    path = tmp_path / f"{cell.name}.gds"
+    cell.write_gds(path)
+    gates = Counter((gate.gate, gate.device) for gate in read_gates(path))
+    sizes = cell.reference.sizes
+    assert gates["pm", "sx+vss"] == sizes.sense_fingers
+    assert gates["ng", "sn+sx"] == sizes.sense_fingers
+    assert gates["ng", "nq+vss"] == 1
+    assert gates["nq", "nq+vdd"] == 1
+    assert gates["nq", "sn+vdd"] == sizes.copy_fingers
+    assert not {"sx", "nq"} & set(cell.ports)
+
+
+@pytest.mark.parametrize("cell", [cell for cell in GROUPS if isinstance(cell, StartUp)], ids=lambda cell: cell.name)
+def test_sense_and_copy_rows_share_diffusion(cell):
+    rows = {row.field: row for group in cell.groups() for row in group.rows}
+    for field_name in ("sense_w", "copy_p_w"):
+        assert len(finger_islands(list(rows[field_name].fingers))) == 1, field_name
+    sense = rows["sense_w"].fingers
+    middle = next(index for index, (_, gate, _) in enumerate(sense) if gate == "ng")
+    assert sense[middle - 1][2] == sense[middle][0] == "sx"
+
+
 # REFUSED SIZES
 def test_kx_rows_refused():
     with pytest.raises(CellError, match="even"):
@@ -151,6 +177,14 @@ def test_gate_past_latchup_reach_is_refused():
     with pytest.raises(CellError, match="gate_p_w = 26.2 .*latch-up"):
         StartUp(reference=CurrentReference(sizes=sizes))
     StartUp(reference=CurrentReference(sizes=dataclasses.replace(sizes, gate_p_w=26.1)))
+
+
+def test_copy_mirror_past_latchup_reach_is_refused():
+    # The diode and mirror row has three diffusion tracks, so it refuses a width that a lone Pfet takes.
+    sizes = dataclasses.replace(ReferenceSizes.load(), copy_p_w=26.6)
+    with pytest.raises(CellError, match="copy_p_w = 26.6 .*latch-up"):
+        StartUp(reference=CurrentReference(sizes=sizes))
+    StartUp(reference=CurrentReference(sizes=dataclasses.replace(sizes, copy_p_w=26.58)))
 
 
 def test_groups_refuse_other_blocks():

@@ -62,7 +62,8 @@ ROLE_SIZES = {
     "inverter_n": ("inverter_n_w", "inverter_n_l"), "gate_n": ("gate_n_w", "gate_l"),
     "gate_p": ("gate_p_w", "gate_l"), "monitor": ("monitor_w", "monitor_l"),
     "monitor_diode": ("monitor_diode_w", "monitor_diode_l"), "release": ("release_w", "release_l"),
-    "hold": ("hold_w", "hold_l"),
+    "hold": ("hold_w", "hold_l"), "ng_copy": ("copy_n_w", "copy_n_l"), "copy_diode": ("copy_p_w", "copy_p_l"),
+    "copy_mirror": ("copy_p_w", "copy_p_l"),
 }
 
 
@@ -91,6 +92,8 @@ def test_finger_counts(reference):
     assert len(pullups) == sizes.pullup_count
     assert len(bodies[reference.cells["monitor"].name]) - 1 == sizes.monitor_fingers
     assert len(bodies[reference.cells["hold"].name]) - 1 == sizes.hold_fingers
+    assert len(bodies[reference.cells["sense"].name]) - 1 == sizes.sense_fingers
+    assert len(bodies[reference.cells["copy_mirror"].name]) - 1 == sizes.copy_fingers
 
 
 # START-UP
@@ -103,6 +106,13 @@ def test_sense_needs_ng_and_the_line_current(reference):
     assert instance(reference, "mpm")[1:5] == ["pm", "pg", "vdd", "vdd"]
     assert instance(reference, "mnm")[1:5] == ["pm", "pm", "vss", "vss"]
     assert sense[-1] == monitored[-1] == reference.cells["sense"].name
+
+
+def test_copy_of_ng_pulls_the_sense_node_up(reference):
+    # a line that carries less than ng asks for must fire the start-up, so ng's own copy feeds sn
+    assert instance(reference, "mnq")[1:5] == ["nq", "ng", "vss", "vss"]
+    assert instance(reference, "mpq")[1:5] == ["nq", "nq", "vdd", "vdd"]
+    assert instance(reference, "mpo")[1:5] == ["sn", "nq", "vdd", "vdd"]
 
 
 def test_injector_signal_is_held(reference):
@@ -177,7 +187,8 @@ def test_reference_refuses_a_stack_without_a_larger_drain_side():
 
 
 @pytest.mark.parametrize("field, value", [("cascode_w", 27.1), ("rp_w", 0.7), ("gate_l", 0.14),
-                                          ("stack_drain_w", 0.3), ("monitor_w", 0.41), ("hold_l", 0.1)])
+                                          ("stack_drain_w", 0.3), ("monitor_w", 0.41), ("hold_l", 0.1),
+                                          ("copy_n_w", 27.045), ("copy_p_l", 0.145), ("copy_p_w", 0.41)])
 def test_refusal_names_the_size(field, value):
     sizes = dataclasses.replace(ReferenceSizes.load(), **{field: value})
     with pytest.raises(CellError, match=f"CurrentReference: {field} = {value}"):

@@ -37,13 +37,18 @@ def hand_core_current(sizes: ReferenceSizes, branch=0.5e-6, pullup=0.1e-6) -> fl
     I_P feeds the 1x diode, the Kx branch, the PNP's copy and, through the NMOS line, the cascode bias, the
     amplifier's tail and its second stage in proportion to their stack units. I_C feeds M_C. The summing copy
     takes source_ip_fingers of I_P and source_ic_fingers of I_C per diode_fingers. The start-up chain drew about
-    0.1 uA at tt, 1.8 V in the prototype.
+    0.1 uA at tt, 1.8 V in the prototype. The start-up's line monitor is a line copy in its W/L, and its copy of ng
+    takes one mirror unit's current (its nfet is a unit's source-side device) and repeats it copy_fingers times
+    into the sense pair.
     """
     units = sizes.mirror_units
     ip = 3 + (sizes.bias_sink_units + sizes.tail_units + sizes.stage2_sink_units) / units \
         + sizes.source_ip_fingers / sizes.diode_fingers
     ic = 1 + sizes.source_ic_fingers / sizes.diode_fingers
-    return branch * (ip + ic) + pullup
+    monitor = sizes.monitor_fingers * sizes.monitor_w / sizes.monitor_l \
+        / (sizes.diode_fingers * sizes.line_w / sizes.line_l)
+    copy = (1 + sizes.copy_fingers) / units
+    return branch * (ip + ic + monitor + copy) + pullup
 
 
 def test_core_current_against_the_branch_sum_at_tt_27_C(tmp_path):
@@ -52,7 +57,7 @@ def test_core_current_against_the_branch_sum_at_tt_27_C(tmp_path):
     setup = Setup(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.8)
     core, solved = benches.supply_figure(setup)
     hand = hand_core_current(ReferenceSizes.load())
-    assert hand == pytest.approx(3.975e-6, rel=1e-9)
+    assert hand == pytest.approx(4.19375e-6, rel=1e-9)
     assert core == pytest.approx(hand, rel=0.05)
     assert core == pytest.approx(solved.pin - sum(solved.currents[name] for name in OUTPUTS if name.startswith("isrc")),
                                  rel=1e-12)

@@ -30,6 +30,13 @@ def device_fingers(unit: Unit, source: str) -> list[tuple[str, str, str]]:
     return fingers
 
 
+def fingers_ending_on_drain(unit: Unit, source: str) -> list[tuple[str, str, str]]:
+    """A device's fingers turned in turn, ending on the drain so that the next device can share that column."""
+    if unit.fingers % 2:
+        return device_fingers(unit, source)
+    return device_fingers(Unit(unit.instance, source, unit.gate, unit.fingers), unit.drain)
+
+
 def row_of(fingers: list[tuple[str, str, str]], w: float, l: float, field: str, body: str | None = None,
            bare: frozenset[str] = frozenset()) -> RowSpec:
     """One row; with a body net, a dummy at each end. Bare series nodes get no track."""
@@ -345,23 +352,30 @@ class PnpCell(BlockPart):
 # START-UP
 @dataclass(frozen=True, kw_only=True)
 class StartUp(BlockPart):
-    """The start-up: the pull-up chain, the sense pair, the line monitor, the inverters, the hold
-    capacitor, two injectors and the preset gates.
+    """The start-up: the pull-up chain, the sense pair, the line monitor, the copy of the ng line
+    with its PMOS mirror onto the sense node, the inverters, the hold capacitor, two injectors and
+    the preset gates.
 
     The chain's fingers stand in series on shared diffusion with no contact between them,
-    CHAIN_ROW to a row, and the rows are joined at their ends. The NMOS stand in a p-tap ring and
-    the PMOS in one n-well with an n-tap ring.
+    CHAIN_ROW to a row, and the rows are joined at their ends. The sense pair is one row, the
+    device on pm first, and both devices meet on their common node sx. The copy's diode and
+    mirror share one row. The NMOS stand in a p-tap ring and the PMOS in one n-well with an
+    n-tap ring.
     """
 
     name: str = "startup"
     reference: CurrentReference = field(default_factory=CurrentReference)
 
-    roles = ("pullup", "sense", "monitor", "monitor_diode", "inverter_p", "inverter_n", "release", "hold",
-             "injector", "gate_n", "gate_p")
+    roles = ("pullup", "sense", "monitor", "monitor_diode", "ng_copy", "copy_diode", "copy_mirror", "inverter_p",
+             "inverter_n", "release", "hold", "injector", "gate_n", "gate_p")
 
     def check(self) -> None:
         kind = type(self).__name__
         check_members(self, reference=CurrentReference)
+        (_, _, lower), (_, _, upper) = self._sense_pair()
+        if upper[2] != lower[0]:
+            raise CellError(kind, "sense nets", (lower, upper),
+                            "the upper device's source on the lower device's drain, so that the pair shares a row")
         for group in self.groups():
             check_rows(kind, self.tech, list(group.rows))
 
@@ -375,24 +389,34 @@ class StartUp(BlockPart):
             found.setdefault(roles[instance], []).append((instance, cell, nets))
         return found
 
+    def _sense_pair(self) -> list[tuple[str, Cell, tuple[str, ...]]]:
+        """The sense pair, the device with its source on the body (msm) first."""
+        return sorted(self._by_role()["sense"], key=lambda device: device[2][2] != device[2][3])
+
     def groups(self) -> list[Group]:
         found = self._by_role()
 
-        def pair_row(role: str, field_name: str) -> RowSpec:
+        def pair_row(field_name: str, *roles: str) -> RowSpec:
             fingers = []
-            for _, cell, (drain, gate, source, _) in found[role]:
-                for _ in range(cell.fingers):
-                    fingers.append((drain, gate, source) if len(fingers) % 2 == 0 else (source, gate, drain))
-            cell = found[role][0][1]
+            for role in roles:
+                for _, cell, (drain, gate, source, _) in found[role]:
+                    for _ in range(cell.fingers):
+                        fingers.append((drain, gate, source) if len(fingers) % 2 == 0 else (source, gate, drain))
+            cell = found[roles[0]][0][1]
             return row_of(fingers, cell.w, cell.l, field_name)
 
+        # SENSE PAIR
+        lower, upper = self._sense_pair()
+        lower_name, lower_cell, (middle, monitored, sense_source, body_n) = lower
+        upper_name, upper_cell, (sense_drain, ng, _, _) = upper
+        fingers = fingers_ending_on_drain(Unit(lower_name, middle, monitored, lower_cell.fingers), sense_source)
+        fingers += device_fingers(Unit(upper_name, sense_drain, ng, upper_cell.fingers), middle)
+        sense_row = row_of(fingers, upper_cell.w, upper_cell.l, "sense_w")
+
         # NMOS
-        (_, sense, (sense_drain, ng, middle, body_n)), (_, _, (_, monitored, sense_source, _)) = found["sense"]
-        sense_row = row_of([(sense_source, monitored, middle), (middle, ng, sense_drain)], sense.w, sense.l,
-                           "sense_w")
-        nmos = (sense_row, pair_row("monitor_diode", "monitor_diode_w"), pair_row("inverter_n", "inverter_n_w"),
-                pair_row("release", "release_w"), pair_row("hold", "hold_w"), pair_row("injector", "injector_w"),
-                pair_row("gate_n", "gate_n_w"))
+        nmos = (sense_row, pair_row("copy_n_w", "ng_copy"), pair_row("monitor_diode_w", "monitor_diode"),
+                pair_row("inverter_n_w", "inverter_n"), pair_row("release_w", "release"), pair_row("hold_w", "hold"),
+                pair_row("injector_w", "injector"), pair_row("gate_n_w", "gate_n"))
 
         # PMOS CHAIN
         chain = found["pullup"]
@@ -405,8 +429,8 @@ class StartUp(BlockPart):
             inner = frozenset(fingers[index][2] for index in range(len(fingers) - 1))
             bare |= inner
             rows.append(row_of(fingers, cell.w, cell.l, "pullup_w", bare=inner))
-        pmos = tuple(rows) + (pair_row("monitor", "monitor_w"), pair_row("inverter_p", "inverter_p_w"),
-                              pair_row("gate_p", "gate_p_w"))
+        pmos = tuple(rows) + (pair_row("monitor_w", "monitor"), pair_row("copy_p_w", "copy_diode", "copy_mirror"),
+                              pair_row("inverter_p_w", "inverter_p"), pair_row("gate_p_w", "gate_p"))
         return [Group(f"{self.name}_n", "n", nmos, body_n), Group(f"{self.name}_p", "p", pmos, body_p, frozenset(bare))]
 
     def draw(self) -> Layout:

@@ -21,7 +21,9 @@ def size_name(role: str, field: str) -> str:
         return "gate_l"
     if role in ("cc", "decap") and field in ("w", "l"):
         return f"{role}_side"
-    prefix = {"kx": "line"}.get(role, role)
+    if role in ("copy_diode", "copy_mirror"):
+        return "copy_fingers" if field == "fingers" else f"copy_p_{field}"
+    prefix = {"kx": "line", "ng_copy": "copy_n"}.get(role, role)
     return f"{prefix}_{field}"
 
 
@@ -78,7 +80,7 @@ class CurrentReference(WiredBlock):
             "rz": lambda: HighPolyResistor(name=f"{prefix}_rz", w=s.rz_w, l=s.rz_l, segments=s.rz_segments),
             "decap": lambda: MimCapacitor(name=f"{prefix}_decap", w=s.decap_side, l=s.decap_side, units=s.decap_units),
             "pullup": lambda: Pfet(name=f"{prefix}_pullup", w=s.pullup_w, l=s.pullup_l),
-            "sense": lambda: Nfet(name=f"{prefix}_sense", w=s.sense_w, l=s.sense_l),
+            "sense": lambda: Nfet(name=f"{prefix}_sense", w=s.sense_w, l=s.sense_l, fingers=s.sense_fingers),
             "injector": lambda: Nfet(name=f"{prefix}_injector", w=s.injector_w, l=s.injector_l),
             "inverter_p": lambda: Pfet(name=f"{prefix}_inverter_p", w=s.inverter_p_w, l=s.inverter_p_l),
             "inverter_n": lambda: Nfet(name=f"{prefix}_inverter_n", w=s.inverter_n_w, l=s.inverter_n_l),
@@ -89,6 +91,10 @@ class CurrentReference(WiredBlock):
             "monitor_diode": lambda: Nfet(name=f"{prefix}_monitor_diode", w=s.monitor_diode_w, l=s.monitor_diode_l),
             "release": lambda: Nfet(name=f"{prefix}_release", w=s.release_w, l=s.release_l),
             "hold": lambda: Nfet(name=f"{prefix}_hold", w=s.hold_w, l=s.hold_l, fingers=s.hold_fingers),
+            "ng_copy": lambda: Nfet(name=f"{prefix}_ng_copy", w=s.copy_n_w, l=s.copy_n_l),
+            "copy_diode": lambda: Pfet(name=f"{prefix}_copy_diode", w=s.copy_p_w, l=s.copy_p_l),
+            "copy_mirror": lambda: Pfet(name=f"{prefix}_copy_mirror", w=s.copy_p_w, l=s.copy_p_l,
+                                        fingers=s.copy_fingers),
         }
         return build_cells(self, makers, size_name)
 
@@ -136,6 +142,9 @@ class CurrentReference(WiredBlock):
             ("msm", "sense", ("sx", "pm", "vss", "vss")),
             ("mpm", "monitor", ("pm", "pg", "vdd", "vdd")),
             ("mnm", "monitor_diode", ("pm", "pm", "vss", "vss")),
+            ("mnq", "ng_copy", ("nq", "ng", "vss", "vss")),
+            ("mpq", "copy_diode", ("nq", "nq", "vdd", "vdd")),
+            ("mpo", "copy_mirror", ("sn", "nq", "vdd", "vdd")),
             ("mi1p", "inverter_p", ("snb", "sn", "vdd", "vdd")),
             ("mi1n", "inverter_n", ("snb", "sn", "vss", "vss")),
             ("mi2p", "inverter_p", ("sna", "snb", "vdd", "vdd")),

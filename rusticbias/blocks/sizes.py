@@ -68,6 +68,7 @@ class ReferenceSizes:
     pullup_l: float
     sense_w: float
     sense_l: float
+    sense_fingers: int
     injector_w: float
     injector_l: float
     inverter_p_w: float
@@ -87,6 +88,11 @@ class ReferenceSizes:
     hold_w: float               # NMOS gate capacitance on the injector signal
     hold_l: float
     hold_fingers: int
+    copy_n_w: float             # NMOS copy of the ng line; its current, mirrored, pulls the sense node up
+    copy_n_l: float
+    copy_p_w: float             # PMOS mirror of that copy, diode and output
+    copy_p_l: float
+    copy_fingers: int           # fingers of the mirror's output onto the sense node
 
     # TILE WEIGHTS
     source_ip_fingers: int      # line fingers on the I_P line in each sourcing output

@@ -6,6 +6,8 @@
 * 4 I_C fingers a copy), from the sizes file that the sizing script wrote for it.
 * Edited by hand for the start-up's line monitor, in series with the sense device, and the hold of the injector
 * signal (a 0.42/19 um pull-down and 2 x 20/10 um of NMOS gate).
+* Edited by hand for the sense pair of 4 x 2/1 um each and the copy of the ng line (1/5 um nfet into a 2/1 um pfet
+* diode, mirrored onto sn by 2 x 2/1 um).
 
 .subckt bias_generator_hand vdd vss isnk0 isnk1 isnk2 isnk3 isrc0 isrc1 isrc2 isrc3
 
@@ -66,11 +68,14 @@ Xcdmcg mcg vdd sky130_fd_pr__cap_mim_m3_1 W=23 L=23 m=2
 Xcdpcb pcb vdd sky130_fd_pr__cap_mim_m3_1 W=23 L=23 m=2
 Xcdng ng vss sky130_fd_pr__cap_mim_m3_1 W=23 L=23 m=2
 
-* REFERENCE: START-UP SENSE, LINE MONITOR, INVERTERS, HOLD, INJECTORS AND PRESET GATES
-Xmsd sn ng sx vss sky130_fd_pr__nfet_01v8 W=2 L=1
-Xmsm sx pm vss vss sky130_fd_pr__nfet_01v8 W=2 L=1
+* REFERENCE: START-UP SENSE, LINE MONITOR, NG COPY, INVERTERS, HOLD, INJECTORS AND PRESET GATES
+Xmsd sn ng sx vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=4
+Xmsm sx pm vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=4
 Xmpm pm pg vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=2 m=2
 Xmnm pm pm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4
+Xmnq nq ng vss vss sky130_fd_pr__nfet_01v8 W=1 L=5
+Xmpq nq nq vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1
+Xmpo sn nq vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 m=2
 Xmi1p snb sn vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
 Xmi1n snb sn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1
 Xmi2p sna snb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
