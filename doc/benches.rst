@@ -478,6 +478,9 @@ A settled start-up at the point, an operating point from it that must agree
 within 0.1 % and pass the live-state checks, and ``core_ua``, the supply pin
 current less the four sourced currents.
 
+Run: ``make test`` on the tree of commit 880d555, with the start-up's
+line monitor and its copy of NG.
+
 .. list-table:: core_current, core_ua (uA) at 1.8 V
    :header-rows: 1
 
@@ -486,17 +489,17 @@ current less the four sourced currents.
      - 27 C
      - 125 C
    * - tt
-     - 3.801
-     - 3.934
-     - 3.721
+     - 4.271
+     - 4.187
+     - 4.097
    * - ss
-     - 3.415
-     - 3.515
-     - 3.328
+     - 3.833
+     - 3.738
+     - 3.673
    * - ff
-     - 4.345
-     - 4.528
-     - 4.277
+     - 4.893
+     - 4.830
+     - 4.699
 
 The row (10 uA) is met with 4.53 uA at worst (ff, 27 C).
 
@@ -534,9 +537,12 @@ Hand comparisons
 - Core current. At tt, 27 C every branch carries its design current of
   0.5 uA: the 1x diode, the Kx branch, the PNP feed and M_C, the cascode
   bias (8 stack units of the mirror's 8), the tail (2) and the second stage
-  (4), the summing copy (24 I_P fingers and 8 I_C fingers over 16), and
-  about 0.1 uA in the start-up chain. That sums to 3.975 uA, and the bench
-  reads 3.934 uA (-1.0 %). ``tests/test_supply.py`` holds the two within 5 %.
+  (4), the summing copy (28 I_P fingers and 4 I_C fingers over 16), and
+  about 0.1 uA in the start-up chain. The start-up's line monitor takes one
+  line finger's share (31 nA), and its copy of NG takes one mirror unit's
+  62.5 nA, which its mirror repeats twice into the sense pair. That sums to
+  4.194 uA, and the bench reads 4.187 uA (-0.2 %, ``make test`` on the tree
+  of commit 880d555). ``tests/test_supply.py`` holds the two within 5 %.
 - Cross-check. The bench is itself the second simulation.
 
 Runs and CPU time

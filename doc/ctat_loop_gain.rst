@@ -144,8 +144,8 @@ so the loop needs to slew only the 10 to 20 mV between the two lines' final
 values, about 3 us, after the injectors let go.
 
 Run: ``python -m rusticbias.analysis.studies startup`` on the tree of commit
-03408c1, with the core of 16 fingers of 20/2 um and K = 8 and the start-up
-with its line monitor and held injector signal, beside the first design's run
+880d555, with the core of 16 fingers of 20/2 um and K = 8 and the start-up
+that compares the line monitor with a copy of NG, beside the first design's run
 at commit b06caa6. A current has settled when it stays within 10 % of its final
 value. Each figure is counted from the end of the ramp.
 
@@ -167,8 +167,8 @@ value. Each figure is counted from the end of the ramp.
      - ngspice
      - 0.441
      - 0.512
-     - 32.1
-     - 34.2
+     - 27.5
+     - 34.6
      - 35.1, 25.3
    * - tt
      - 27
@@ -176,8 +176,8 @@ value. Each figure is counted from the end of the ramp.
      - ngspice
      - 0.494
      - 0.503
-     - 22.4
-     - 27.7
+     - 20.8
+     - 27.9
      - 8.2, 22.1
    * - ff
      - 125
@@ -185,8 +185,8 @@ value. Each figure is counted from the end of the ramp.
      - ngspice
      - 0.575
      - 0.435
-     - 22.4
-     - 13.9
+     - 19.4
+     - 14.4
      - 19.6, 25.7
    * - ff
      - 125
@@ -194,8 +194,8 @@ value. Each figure is counted from the end of the ramp.
      - ngspice
      - 0.578
      - 0.435
-     - 19.7
-     - 19.7
+     - 18.1
+     - 19.3
      - 10.2, 15.1
    * - ff
      - 125
@@ -203,8 +203,8 @@ value. Each figure is counted from the end of the ramp.
      - card
      - 0.575
      - 0.547
-     - 22.4
-     - 12.6
+     - 19.4
+     - 17.1
      - 19.6, 28.7
    * - ff
      - 125
@@ -212,20 +212,20 @@ value. Each figure is counted from the end of the ramp.
      - card
      - 0.578
      - 0.547
-     - 19.7
      - 18.1
+     - 17.7
      - 10.1, 13.2
 
 With a 1 ms ramp both currents had settled by the end of the ramp at every
 point of this study, and the final values agree with the 1 us ramp's to the
 printed digit. The ripple over the last 50 us of every run is below 1.5e-5 %.
-The slowest figure, 34.2 us for I_C at ss, -40 C, 1.2 V, is within the 50 us
+The slowest figure, 34.6 us for I_C at ss, -40 C, 1.2 V, is within the 50 us
 of the start-up row. These figures count an overshoot as well, and the held
 injector signal drives both currents above their final values for longer,
 while the block's own start-up bench asks only that each output stays above
-90 % and reads 14.13 us at worst for the outputs.
+90 % and reads 14.57 us at worst for the outputs.
 In the first design the slowest was 35.1 us for I_P at the same point, where
 the injectors held the lines until about 19 us and I_P then climbed back as
 the cascode bias line pcb settled through a bias branch that has run out of
 headroom. The card view at 125 C, where the margin was thin in the
-prototype, settles within 22.4 us.
+prototype, settles within 19.4 us.

@@ -416,3 +416,10 @@ Findings
      - high
      - A line-current monitor gates the sense; the injector signal is held.
      - Row ``startup_cycle``, fault ``startup_monitor_tied``.
+   * - 38. The start-up threshold was absolute
+     - ff with high passives at 1.95 V fired the start-up every 8 to 15 us
+       (0.9 to 31 uA); 0.75 V brown-outs took 57 us.
+     - high
+     - A mirrored copy of ng pulls SN up against the line monitor.
+     - ``tests/test_crossings.py``, row ``startup_cycle``, fault
+       ``startup_copy_open``.

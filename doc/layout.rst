@@ -164,11 +164,13 @@ Other device groups
      - the PNP Q1 (W0p68L0p68)
      - 3.8 x 3.8 = 14
    * - ``startup``
-     - the 100 pull-ups MPU0 to MPU99, the sense pair MSD and MSM, the line
-       monitor MPM (2 fingers of 10/2 um) and its diode MNM, the inverters,
+     - the 100 pull-ups MPU0 to MPU99, the sense pair MSD and MSM (4 fingers
+       of 2/1 um each, one row joined at SX), the line monitor MPM (2 fingers
+       of 10/2 um) and its diode MNM, the copy of the NMOS line MNQ (1/5 um)
+       with its diode MPQ and mirror MPO (2 fingers of 2/1 um), the inverters,
        the hold MCH (2 fingers of 20/10 um) with its pull-down MI2N, the
        injectors MIJ1 and MIJ2 and the preset gates MTN1, MTN2, MTP1 and MTP2
-     - 73.1 x 73.5 = 5375
+     - 74.1 x 80.3 = 5951
 
 ``kx_array`` draws the Kx fingers in two-finger slots turned about the centre,
 as the line array does, in one n-well on s with a p-tap ring on vss outside it.
@@ -202,8 +204,8 @@ exactly one of the nine cells (``tests/test_groups.py``).
 Areas
 -----
 
-The nine cells take 44835 um2 with their rings, tracks and pins: 15157 for the
-line array, 10259 for the stack array, 8711 for the Kx array, 5375 for the
+The nine cells take 45411 um2 with their rings, tracks and pins: 15157 for the
+line array, 10259 for the stack array, 8711 for the Kx array, 5951 for the
 start-up, 2536 for the sinks, 1206 for the resistors, 1132 for the cascodes,
 445 for the amplifier and 14 for the PNP. The architecture estimated about
 27000 um2 of devices without rings or tracks for this core (19000 um2 for the

@@ -66,27 +66,32 @@ Decoupling
   NMOS line to vss.
 
 Start-up
-  A chain of 100 pfet 0.42/1 um devices with their gates on vss raises the
-  sense node SN. Two nfet 2/1 um in series pull it down: MSD on the NMOS
-  line NG and MSM on node PM, where a copy of the I_P line (two fingers of
-  10/2 um, the W/L of one line finger) feeds a diode-connected nfet
-  0.42/4 um. SN is therefore released only while NG is up and the I_P line
-  carries current. Two inverters buffer SN. The first drives the PMOS
-  preset gates (SNB), and the second drives both injectors (nfet 0.42/2 um,
-  on pg and on pcb) and the NMOS preset gates (SNA). The preset gates
-  (12/0.5 um nfet, 24/0.5 um pfet) tie mcg to pg and the Miller
-  capacitor's node Z to the amplifier's mirror node M1. SNA is pulled down
-  by a 0.42/19 um nfet against the gate of two 20/10 um nfet, so the
-  injectors fade out after SN falls (2.5 us at ss, -40 C, 1.2 V, in the
-  budget of the start-up bench notes), and the PMOS preset gates always let
-  go first.
+  A chain of 100 pfet 0.42/1 um devices with their gates on vss and a copy
+  of the NMOS line raise the sense node SN. The copy is an nfet 1/5 um on NG
+  into a pfet 2/1 um diode, mirrored onto SN by two fingers of the same pfet.
+  Two nfet of four 2/1 um fingers each pull SN down in series: MSD on NG
+  and MSM on node PM, where a copy of the I_P line (two fingers of 10/2 um,
+  the W/L of one line finger) feeds a diode-connected nfet 0.42/4 um. Two
+  inverters buffer SN. The first drives the PMOS preset gates (SNB), and the
+  second drives both injectors (nfet 0.42/2 um, on pg and on pcb) and the
+  NMOS preset gates (SNA). The preset gates (12/0.5 um nfet, 24/0.5 um
+  pfet) tie mcg to pg and the Miller capacitor's node Z to the amplifier's
+  mirror node M1. SNA is pulled down by a 0.42/19 um nfet against the gate
+  of two 20/10 um nfet, so the injectors fade out after SN falls and the
+  PMOS preset gates always let go first.
 
-MSD alone cannot tell a running core from a stopped one after a power
-cycle. NG keeps much of its charge when the supply falls, because only the
-long NMOS stacks discharge it, and the supply's return couples it up again,
-so MSD alone holds SN low while the core is off and the core has to
-regenerate from leakage. The line monitor closes that gap, since pg follows
-vdd through its decoupling and the copy carries no current until the core
+The sense compares the two halves of the core. The pull-down follows the
+I_P line's current and the copy follows what NG asks of the lines, so SN is
+released only while the line carries its share of what NG sets. In a running
+core MSM can sink about 76 times the monitor's 30 nA, against the chain's 5 to
+160 nA and the copy's 0.12 to 0.14 uA. A core that is off, or that a
+brown-out has left at a few percent of its current while NG keeps its charge,
+has a line current far below its NG copy, and SN rises. The threshold is
+therefore a fraction of the core's own current at every corner, and the chain is
+needed only in a fully discharged block, where both copies carry nothing.
+NG keeps much of its charge when the supply falls, because only the long NMOS
+stacks discharge it, and the supply's return couples it up again. pg follows
+vdd through its decoupling, so the line carries no current until the core
 runs. The hold on SNA keeps the injectors on long enough to drive the core
 past its final current even when NG starts high, so the core settles from
 above as it does after a fresh start.
