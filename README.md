@@ -150,7 +150,7 @@ The capacitor's met4 top plate is the floating gate and the met3 bottom plate ha
 
 The tile refuses a sink shorter than 6 um or smaller than 120 um2, a PMOS copy of another W or L than the line's, an odd finger count on a line, and sources of less than 320 um2 over both lines. The generator refuses a tile whose sizes differ from its reference's. The weights and line sizes are read from rusticbias/blocks/reference_sizes.toml.
 
-The sign-off judges `bias_generator` at schematic level until its layout is drawn (`layout = ""` in signoff/bias_generator.toml), so each of its rows has a schematic item, ROW/schematic. The bench benches/startup.sp ramps vdd in 1 us or 1 ms and runs 200 us more with Gear integration, reltol = 1e-4, abstol = 10 pA and vntol = 10 uV, sinks held at 0.6 V and sources at vdd - 0.6 V from vdd (a source held from ground would feed the block through its junctions while vdd is low). `python -m rusticbias.analysis.post startup` then prints, for every output, settle_us (the time from the ramp's end until the output stays above 90 % of its final value), final_ua and ripple_pct (peak-to-peak over the last 50 us over the final value). The project's own row startup_ripple holds ripple_pct at 1 % or less, because an output that rings about its final value can pass the 90 % rule. An output that never came up prints 1e9 for its settling time and ripple, so every start-up row fails with it. The bench benches/startup_cycle.sp powers a settled block down and up again. After a start-up and 100 us at its level, the supply falls in 10 us to 0 V, 0.3 V, 0.5 V and then 0.75 V, stays there for 20 us and returns in 1 us each time, with 60 us at its level after each return, and last falls to 0.7 V for 5 us. The last two are brown-outs that leave the core at 1 to 3 % of its current at ss, -40 C, 1.2 V. `python -m rusticbias.analysis.post cycle` prints, for every output and fall, settle_us (from the end of the return until the output stays above 90 % of the value it held before the first fall) and before_pct (the output at the start of the return over that value). The project's row startup_cycle holds settle_us to the 50 us of startup_settling at every corner, supply and temperature. The unit test tests/test_crossings.py runs benches/startup.sp with a 1 us ramp at ff with res and cap at high, a crossing that the sign-off corners leave out, at 1.95 V and -40, 27 and 125 C, and holds every output to the limits of startup_on and startup_ripple. Every start-up transient of the project, in the benches and the studies, starts from a discharged block (`tran ... uic`), because the operating point at vdd = 0 can put the top of R_C thousands of volts below ground, a solution of the res_xhigh_po body expression from which the start-up ends in a false state. The faults startup_monitor_tied (the start-up's second sense device with its gate on vdd, so that the sense node reads ng alone) and startup_copy_open (the mirrored copy of ng drains into a net of its own instead of the sense node) are caught by the project's row startup_cycle_cold, which holds startup_cycle at ss, -40 C, 1.2 V alone. The faults startup_net_open (the injectors drain into a net of their own) and startup_injector_shrunk (both injectors 0.42/19 um) are caught by the project's rows startup_on_cold and startup_settling_cold, which hold startup_on and startup_settling at ss, -40 C, 1.2 V alone, so that each fault repeats two start-ups rather than 54. The fault rp_halved (each segment of R_P drawn at half its length) is caught by hand_deck_agreement. With the core of 16 fingers of 20/2 um and K = 8 its drift stays within 8 %, so its second entry, on temperature_drift, stands in signoff/pending.
+The sign-off judges `bias_generator` at schematic level until its layout is drawn (`layout = ""` in signoff/bias_generator.toml), so each of its rows has a schematic item, ROW/schematic. The bench benches/startup.sp ramps vdd in 1 us or 1 ms and runs 200 us more with Gear integration, reltol = 1e-4, abstol = 10 pA and vntol = 10 uV, sinks held at 0.6 V and sources at vdd - 0.6 V from vdd (a source held from ground would feed the block through its junctions while vdd is low). `python -m rusticbias.analysis.post startup` then prints, for every output, settle_us (the time from the ramp's end until the output stays above 90 % of its final value), final_ua and ripple_pct (peak-to-peak over the last 50 us over the final value). The project's own row startup_ripple holds ripple_pct at 1 % or less, because an output that rings about its final value can pass the 90 % rule. An output that never came up prints 1e9 for its settling time and ripple, so every start-up row fails with it. The bench benches/startup_cycle.sp powers a settled block down and up again. After a start-up and 100 us at its level, the supply falls in 10 us to 0 V, 0.3 V, 0.5 V and then 0.75 V, stays there for 20 us and returns in 1 us each time, with 60 us at its level after each return, and last falls to 0.7 V for 5 us. The last two are brown-outs that leave the core at 1 to 3 % of its current at ss, -40 C, 1.2 V. `python -m rusticbias.analysis.post cycle` prints, for every output and fall, settle_us (from the end of the return until the output stays above 90 % of the value it held before the first fall) and before_pct (the output at the start of the return over that value). The project's row startup_cycle holds settle_us to the 50 us of startup_settling at every corner, supply and temperature. The unit test tests/test_crossings.py runs benches/startup.sp with a 1 us ramp at ff with res and cap at high, a crossing that the sign-off corners leave out, at 1.95 V and -40, 27 and 125 C, and holds every output to the limits of startup_on and startup_ripple. Every start-up transient of the project, in the benches and the studies, starts from a discharged block (`tran ... uic`), because the operating point at vdd = 0 can put the top of R_C thousands of volts below ground, a solution of the res_xhigh_po body expression from which the start-up ends in a false state. The faults startup_monitor_tied (the start-up's second sense device with its gate on vdd, so that the sense node is pulled down whenever ng is up, whatever the I_P line carries) and startup_copy_open (the mirrored copy of ng drains into a net of its own instead of the sense node) are caught by the project's row startup_cycle_cold, which holds startup_cycle at ss, -40 C, 1.2 V alone. The faults startup_net_open (the injectors drain into a net of their own) and startup_injector_shrunk (both injectors 0.42/19 um) are caught by the project's rows startup_on_cold and startup_settling_cold, which hold startup_on and startup_settling at ss, -40 C, 1.2 V alone, so that each fault repeats two start-ups rather than 54. The fault rp_halved (each segment of R_P drawn at half its length) is caught by hand_deck_agreement. With the core of 16 fingers of 20/2 um and K = 8 its drift stays within 8 %, so its second entry, on temperature_drift, stands in signoff/pending.
 
 ### Sizing and studies
 
